@@ -1,0 +1,23 @@
+* kaolna bench fixture
+
+* supplies, each through its own bond wire
+Vsup vdd_pad 0 {vdd}
+Lbw1 vdd_pad vdd_bw 1n
+Rbw1 vdd_bw vdd 0.1
+Vdump dump_pad 0 {vdd}
+Lbw2 dump_pad dump_bw 1n
+Rbw2 dump_bw vdd_dump 0.1
+
+* bench bias current, drawn from vdd so supply power counts it
+Ibias vdd ibias 100u
+
+* gain pins through 1 kohm
+Rgc0 pin0 gc0 1k
+Rgc1 pin1 gc1 1k
+Rgc2 pin2 gc2 1k
+
+Xdut rfin rfout gc0 gc1 gc2 ibias vdd vdd_dump 0 kaolna_lna
+
+* mixer-input load, 300 fF || 2 kohm
+XCmix rfout 0 cap_cmim w=14u l=14u m=1
+XRmix rfout 0 0 rppd w=0.5u l=3.5u m=1 b=0

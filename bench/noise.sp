@@ -1,0 +1,35 @@
+* kaolna noise bench
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/kaolna_lna.spice
+.include $ROOT/bench/fixture.spice
+
+* 50 ohm source, kept noiseless so the source term is added at 290 K in kaolna.noise
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50 noisy=0
+
+* top code
+Vgc0 pin0 0 {vdd}
+Vgc1 pin1 0 {vdd}
+Vgc2 pin2 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+op
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+
+* gain from the source voltage
+ac lin 7 2.11G 2.17G
+let gain_vs = mag(v(rfout)/v(src))
+wrdata gain_vs.txt gain_vs
+
+* output noise density
+noise v(rfout) vsrc lin 7 2.11G 2.17G
+setplot noise1
+let onoise_v2hz = onoise_spectrum^2
+wrdata onoise.txt onoise_v2hz
+.endc
+.end

@@ -1,0 +1,43 @@
+* kaolna S-parameter bench
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/kaolna_lna.spice
+.include $ROOT/bench/fixture.spice
+.param code=3 cblock=10n
+.param gate0={code>=1 ? vdd : 0} gate1={code>=2 ? vdd : 0} gate2={code>=3 ? vdd : 0}
+.csparam Rbase=50
+
+* ports
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
+Cblock p2 rfout {cblock}
+
+* static code pins
+Vgc0 pin0 0 {gate0}
+Vgc1 pin1 0 {gate1}
+Vgc2 pin2 0 {gate2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+foreach code 3 2 1 0
+  alterparam code=$code
+  alterparam cblock=10n
+  reset
+  op
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+
+  * two ports, 0.1 to 10 GHz
+  sp dec 20 100meg 10g
+  wrs2p sp2_c{$code}.s2p
+
+  * one port with the mixer load alone: port 2 is cut off by a 1 aF block
+  alterparam cblock=1e-18
+  reset
+  sp lin 7 2.11G 2.17G
+  wrdata s11_c{$code}.txt s_1_1
+end
+.endc
+.end

@@ -1,0 +1,3 @@
+"""Kaolna measurement package."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,87 @@
+"""Operating-point check of the benches."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from kaolna.wrdata import read_wrdata
+
+MACRO = Path(__file__).resolve().parent.parent / "spice" / "kaolna_lna.spice"
+
+# Design bias and its tolerance
+I_M1 = 6.0e-3
+I_FOLLOWER = 3.0e-3
+I_BIAS = 0.4e-3
+TOLERANCE = 0.10
+VCAS_MARGIN = 0.1
+IBIAS_COMPLIANCE = 0.2
+
+_COIL = re.compile(r"^X(L\w+)\s+\S+\s+\S+\s+coil\s+l=([0-9.eE+-]+)n\s*$", re.M)
+
+
+def coil_losses(macro=MACRO):
+    """Series loss of each coil of the macro, Q = 10 at 2140 MHz."""
+    text = Path(macro).read_text()
+    losses = {name: 2 * math.pi * 2.14e9 * float(value) * 1e-9 / 10 for name, value in _COIL.findall(text)}
+    if "Ls" not in losses:
+        raise ValueError(f"{macro}: coil XLs not found")
+    return losses
+
+
+def bias_point(path, macro=MACRO):
+    """Currents and voltages from an op record written by a bench."""
+    vectors = read_wrdata(path)
+    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vcas)", "v(ibias)", "v(xdut.casc)", "v(rfout)"]
+    missing = [name for name in needed if name not in vectors]
+    if missing:
+        raise ValueError(f"{path}: op record lacks {missing}")
+    value = {name: float(vectors[name][0]) for name in needed}
+    i_m1 = value["v(xdut.src)"] / coil_losses(macro)["Ls"]
+    i_supply = -value["i(vsup)"] - value["i(vdump)"]
+    return {
+        "i_m1": i_m1,
+        "i_supply": i_supply,
+        # Follower current is what is left once M1 and the nominal bias branches are taken off.
+        "i_follower": i_supply - i_m1 - I_BIAS,
+        "vdd": value["v(vdd)"],
+        "vcas": value["v(xdut.vcas)"],
+        "vibias": value["v(ibias)"],
+        "vcasc": value["v(xdut.casc)"],
+        "vrfout": value["v(rfout)"],
+    }
+
+
+def faults(bias, vdd):
+    """Reasons why the bias point is not the design's; empty when it is."""
+    found = []
+    if abs(bias["i_m1"] / I_M1 - 1) > TOLERANCE:
+        found.append(f"M1 carries {bias['i_m1'] * 1e3:.3f} mA, not {I_M1 * 1e3:.1f} mA within 10%")
+    if abs(bias["i_follower"] / I_FOLLOWER - 1) > TOLERANCE:
+        found.append(f"follower carries {bias['i_follower'] * 1e3:.3f} mA, not {I_FOLLOWER * 1e3:.1f} mA within 10%")
+    if bias["vcas"] > vdd - VCAS_MARGIN:
+        found.append(f"vcas {bias['vcas']:.3f} V is above vdd - {VCAS_MARGIN} V")
+    if bias["vibias"] > vdd - IBIAS_COMPLIANCE:
+        found.append(f"ibias pin {bias['vibias']:.3f} V is above vdd - {IBIAS_COMPLIANCE} V")
+    return found
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def require(path, vdd=None):
+    """Return the bias point, or stop the post script so that no figure is printed."""
+    if vdd is None:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    bias = bias_point(path)
+    found = faults(bias, vdd)
+    print(f"op {Path(path).name}: M1 {bias['i_m1'] * 1e3:.3f} mA, follower {bias['i_follower'] * 1e3:.3f} mA, "
+          f"vcas {bias['vcas']:.3f} V, ibias pin {bias['vibias']:.3f} V, casc {bias['vcasc']:.3f} V", flush=True)
+    if found:
+        sys.exit("operating point check failed: " + "; ".join(found))
+    return bias

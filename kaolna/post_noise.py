@@ -1,0 +1,24 @@
+"""Noise bench figures."""
+
+import numpy as np
+
+from kaolna import noise, opcheck
+from kaolna.report import emit_many
+from kaolna.wrdata import read_wrdata
+
+
+def main():
+    folder = opcheck.run_dir()
+    opcheck.require(folder / "op_c3.txt")
+
+    # Match the two sweeps point by point
+    gain = read_wrdata(folder / "gain_vs.txt")
+    density = read_wrdata(folder / "onoise.txt")
+    if not np.allclose(gain["frequency"], density["frequency"], rtol=1e-9):
+        raise SystemExit("noise and gain sweeps differ in frequency")
+
+    emit_many("nf_db", noise.nf_db(density["onoise_v2hz"], gain["gain_vs"]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,23 @@
+* kaolna LNA macro
+.subckt kaolna_lna rfin rfout gc0 gc1 gc2 ibias vdd vdd_dump vss
+
+* off-core coils
+XLg rfin rfg coil l=7.1n
+XLs src vss coil l=0.95n
+XLd vdd out coil l=3.7n
+
+* leaves
+Xinput rfg src casc vg vss lna_input
+Xsteer casc out vdd_dump vcas gl0 gd0 gl1 gd1 gl2 gd2 vss lna_steer
+Xdrv gc0 gc1 gc2 gl0 gd0 gl1 gd1 gl2 gd2 vcas vdd vss lna_drv
+Xload out vdd vss lna_load
+Xbias ibias vg vcas vbn vdd vss lna_bias
+Xbuf out rfout vbn vdd vss lna_buf
+
+* estimated wire loads between leaves
+Cwrfg rfg vss 30f
+Cwsrc src vss 20f
+Cwcasc casc vss 20f
+Cwout out vss 30f
+Cwrfout rfout vss 20f
+.ends kaolna_lna

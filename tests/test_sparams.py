@@ -1,0 +1,101 @@
+"""Touchstone and stability tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from kaolna.sparams import load_touchstone, mu_from_s, mu_min, s11_db, s11_spread_db
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("name", ["s11_ri.s1p", "s11_db.s1p", "s11_ma.s1p"])
+def test_s11_interpolation(name):
+    net = load_touchstone(CASES / name)
+    got = s11_db(net, [2.0e9, 2.1e9, 2.2e9])
+    want = 20 * np.log10([0.1, 0.2, 0.3])
+    assert np.allclose(got, want, atol=1e-4), f"{name}: {got} against {want}"
+
+
+def test_s11_outside_range():
+    net = load_touchstone(CASES / "s11_ri.s1p")
+    for freqs in ([1.99e9, 2.1e9], [2.1e9, 2.21e9]):
+        with pytest.raises(ValueError):
+            s11_db(net, freqs)
+
+
+def test_s11_interpolates_complex():
+    # Opposite phases cancel at the midpoint; a magnitude interpolation gives -6 dB
+    net = skrf.Network(frequency=skrf.Frequency(1, 2, 2, unit="GHz"),
+                       s=np.array([0.5, -0.5]).reshape(2, 1, 1))
+    got = s11_db(net, [1.25e9])[0]
+    assert abs(got - 20 * np.log10(0.25)) < 1e-9, f"S11 {got} dB"
+
+
+@pytest.mark.parametrize("name", [
+    "garbled_token.s2p", "garbled_columns.s2p", "garbled_no_option.s2p",
+    "truncated_row.s2p", "truncated_no_data.s2p", "nonincreasing.s2p",
+    "repeated_freq.s2p", "absent.s2p", "wrdata_tran.txt",
+])
+def test_bad_touchstone_fails(name):
+    with pytest.raises(ValueError):
+        load_touchstone(CASES / name)
+
+
+def test_spread_max_first_and_last():
+    first = {0: np.array([-10.0, -20.0]), 1: np.array([-14.0, -12.0]), 2: np.array([-12.0, -15.0])}
+    assert np.allclose(s11_spread_db(first), [4.0, 8.0]), f"{s11_spread_db(first)}"
+    last = {3: np.array([-10.0, -20.0]), 0: np.array([-14.0, -12.0]), 1: np.array([-12.0, -15.0])}
+    assert np.allclose(s11_spread_db(last), [4.0, 8.0]), f"{s11_spread_db(last)}"
+
+
+def test_spread_needs_two_codes():
+    with pytest.raises(ValueError):
+        s11_spread_db({0: np.array([-10.0])})
+
+
+def test_mu_matched_attenuator():
+    # S11 = S22 = 0, S21 = S12 = k gives mu = 1/k^2
+    mu = mu_from_s(0.0, 0.5j, 0.5j, 0.0)
+    assert abs(mu - 4.0) < 1e-12, f"mu {mu}"
+
+
+def test_mu_unilateral():
+    # S12 = 0 gives mu = (1-|S11|^2) / (|S22| (1-|S11|^2)) = 1/|S22|
+    mu = mu_from_s(0.6 - 0.2j, 0.0, 5.0, 0.25j)
+    assert abs(mu - 4.0) < 1e-12, f"mu {mu}"
+
+
+def test_mu_general_by_hand():
+    # S11 = 0.5, S12 = 0.1, S21 = 2, S22 = 0.5: delta = 0.05, |0.5 - 0.025| + 0.2 = 0.675
+    mu = mu_from_s(0.5, 0.1, 2.0, 0.5)
+    assert abs(mu - 0.75 / 0.675) < 1e-12, f"mu {mu}"
+
+
+def test_mu_min_from_file():
+    net = load_touchstone(CASES / "mu_mixed.s2p")
+    mu, freq = mu_min(net)
+    assert abs(mu - 1 / 0.64) < 1e-6 and freq == pytest.approx(2.14e9), f"mu {mu} at {freq}"
+    mu, freq = mu_min(net, fmax=2.12e9)
+    assert abs(mu - 2.0) < 1e-6 and freq == pytest.approx(2.10e9), f"mu {mu} at {freq}"
+    mu, freq = mu_min(net, fmin=2.15e9)
+    assert abs(mu - 2.5) < 1e-6 and freq == pytest.approx(2.18e9), f"mu {mu} at {freq}"
+
+
+@pytest.mark.parametrize("order", [[0.5, 0.4, 0.2], [0.2, 0.4, 0.5]])
+def test_mu_min_both_orders(order):
+    s = np.zeros((3, 2, 2), dtype=complex)
+    s[:, 1, 0] = 3.0
+    s[:, 1, 1] = order
+    net = skrf.Network(frequency=skrf.Frequency(2.1, 2.2, 3, unit="GHz"), s=s)
+    mu, freq = mu_min(net)
+    where = net.f[int(np.argmax(order))]
+    assert abs(mu - 2.0) < 1e-12 and freq == where, f"mu {mu} at {freq}"
+
+
+def test_mu_min_empty_range():
+    net = load_touchstone(CASES / "mu_mixed.s2p")
+    with pytest.raises(ValueError):
+        mu_min(net, fmin=3e9)
