@@ -1,0 +1,30 @@
+* kaolna supply power bench
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/kaolna_lna.spice
+.include $ROOT/bench/fixture.spice
+
+* quiet source
+Vsrc src 0 dc 0
+Rsrc src rfin 50
+
+* top code
+Vgc0 pin0 0 {vdd}
+Vgc1 pin1 0 {vdd}
+Vgc2 pin2 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+op
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+
+* idle current after settling, taken from a transient
+tran 50p 60n
+let supply_w = -(i(vsup) + i(vdump)) * v(vdd_pad)
+meas tran pdc_w avg supply_w from=40n to=60n
+echo idle_power_w = $&pdc_w
+.endc
+.end
