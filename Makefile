@@ -1,0 +1,45 @@
+# kaolna
+
+PYTHON ?= python3
+CODE ?= 3
+CORNER ?= tt
+CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings clean
+
+all: netlist
+
+# Leaf netlists from xschem, one at a time
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
+	sh xschem/netlist.sh $* build/xschem
+
+# S-parameters, noise and gain at one code and corner
+sim: netlist
+	$(PYTHON) -m kaolna.sim --code $(CODE) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI runs: netlists, unit tests, then every configuration whole
+check: netlist test
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# Every row at every corner and code, with its source
+signoff: netlist
+	signoff run signoff/kaolna.toml
+
+signoff-local: signoff
+	$(PYTHON) -m kaolna.rows build/signoff/kaolna/report.json
+
+layout lvs pex model datasheet iip3-sweep crossings:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+# kaolna
+
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and the noise figure hold in every step.
+
+```
+ vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decap)
+       │               out ───────────────────────────── lna_buf ── rfout ── 300 fF ‖ 2 kΩ
+       │               │ load drains                     (follower and sink)
+       │            lna_steer ── dump drains ── vdd_dump
+       │               │ casc        (fixed leg and legs of 1, 2 and 4 units)
+ rfin ── Lg (Q=10) ── rfg ── lna_input (M1, Cdc, Rb) ── src ── Ls (Q=10) ── vss
+                                    │ vg
+ ibias ── lna_bias ── vg, vbn, vcas
+ gc0 gc1 gc2 ── lna_drv ── gl0 gd0 gl1 gd1 gl2 gd2
+```
+
+## Results
+
+Figures are from the schematic with estimated wire loads, at tt (1.2 V, 27 °C), from `signoff sim signoff/kaolna.toml BENCH --corner tt --samples 0` on the first cut. The other corners and the mismatch samples give no figure yet, because the operating-point check refuses the first-cut bias there. signoff/pending lists every open row with its reason.
+
+| Row | Limit | Figure at tt | Source | Run |
+|---|---|---|---|---|
+| gain_top | at least 16 dB | 18.74 to 18.82 dB | schematic | gain bench, tt |
+| gain_step | 6 dB ± 1.5 dB | 5.55 to 5.89 dB | schematic | gain bench, tt, no samples |
+| gain_range | 16 to 20 dB | 17.04 to 17.25 dB | schematic | gain bench, tt, no samples |
+| s11 | at most −10 dB | −17.7 dB or better | schematic | sp bench, tt |
+| s11_spread (stretch) | at most 1 dB | 0.59 to 1.42 dB, missed | schematic | sp bench, tt |
+| stability | μ at least 1 | 1.905 | schematic | sp bench, tt |
+| nf_top | at most 4.5 dB | 3.87 to 3.93 dB | schematic | noise bench, tt |
+| nf_top_stretch | at most 3 dB | 3.93 dB, missed | schematic | noise bench, tt |
+| power | at most 14 mW | 11.09 mW | schematic | power bench, tt |
+| function_typical | at most 1.5 dB | 0.42 dB | schematic | tran bench, tt |
+| IIP3, transistors | no row | −5.6 dBm | schematic | twotone bench, tt |
+
+## Setup and test
+
+You need ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
+
+```
+python3 -m pip install numpy scipy scikit-rf pytest
+make check
+```
+
+`make check` netlists the leaves with xschem, runs the unit tests of the measurement package, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner) and `make signoff-local` (every corner and code, each row with its source).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file |
+| spice/ | the macro kaolna_lna and the coil model |
+| bench/ | plain ngspice testbenches |
+| kaolna/ | measurement package (numpy, scipy, scikit-rf) |
+| tests/ | pytest cases of the measurement package, inputs in tests/cases/ |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+
+## Logic
+
+The IP has no synthesised logic. The three gain pins are static and drive the legs directly, with no decoding and no state. The drivers in lna_drv are transistor circuits because their job is analog: the order of the two edges of a leg, the line capacitors that hold the cascode gates at AC ground, and the sizes that set both. A logic testbench, a reset test in Icarus and an OpenROAD flow would have nothing to judge.
+
+## Poly resistors and noise
+
+The resnoise bench drives an rppd and an rsil (0.5 µm by 20 µm each) with a 1 A AC current and compares their .noise output density with 4kT·Re(Z). Both ratios came out 1.00 at tt, so the kit's rppd and rsil make thermal noise in .noise and the noise figures need no correction.
