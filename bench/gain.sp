@@ -25,7 +25,7 @@ foreach code 3 2 1 0
   alterparam code=$code
   reset
   op
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
   ac lin 7 2.11G 2.17G
   let gain_db = db(v(rfout)/v(rfin))
   wrdata gain_c{$code}.txt gain_db

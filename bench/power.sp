@@ -19,7 +19,7 @@ set wr_vecnames
 option numdgt=9
 
 op
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
 
 * idle current after settling, taken from a transient
 tran 50p 60n

@@ -27,7 +27,7 @@ foreach code 3 2 1 0
   alterparam cblock=10n
   reset
   op
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
 
   * two ports, 0.1 to 10 GHz
   sp dec 20 100meg 10g

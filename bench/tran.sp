@@ -21,7 +21,7 @@ set wr_vecnames
 option numdgt=9
 
 op
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vcas) v(ibias) v(xdut.casc) v(rfout)
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
 
 tran 5p 180n 0 10p
 wrdata tran.txt v(rfin) v(rfout)

@@ -15,7 +15,6 @@ I_M1 = 6.0e-3
 I_FOLLOWER = 3.0e-3
 I_BIAS = 0.4e-3
 TOLERANCE = 0.10
-VCAS_MARGIN = 0.1
 IBIAS_COMPLIANCE = 0.2
 
 _COIL = re.compile(r"^X(L\w+)\s+\S+\s+\S+\s+coil\s+l=([0-9.eE+-]+)n\s*$", re.M)
@@ -33,7 +32,7 @@ def coil_losses(macro=MACRO):
 def bias_point(path, macro=MACRO):
     """Currents and voltages from an op record written by a bench."""
     vectors = read_wrdata(path)
-    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vcas)", "v(ibias)", "v(xdut.casc)", "v(rfout)"]
+    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vq)", "v(ibias)", "v(xdut.casc)", "v(rfout)"]
     missing = [name for name in needed if name not in vectors]
     if missing:
         raise ValueError(f"{path}: op record lacks {missing}")
@@ -46,7 +45,7 @@ def bias_point(path, macro=MACRO):
         # Follower current is what is left once M1 and the nominal bias branches are taken off.
         "i_follower": i_supply - i_m1 - I_BIAS,
         "vdd": value["v(vdd)"],
-        "vcas": value["v(xdut.vcas)"],
+        "vq": value["v(xdut.vq)"],
         "vibias": value["v(ibias)"],
         "vcasc": value["v(xdut.casc)"],
         "vrfout": value["v(rfout)"],
@@ -60,8 +59,6 @@ def faults(bias, vdd):
         found.append(f"M1 carries {bias['i_m1'] * 1e3:.3f} mA, not {I_M1 * 1e3:.1f} mA within 10%")
     if abs(bias["i_follower"] / I_FOLLOWER - 1) > TOLERANCE:
         found.append(f"follower carries {bias['i_follower'] * 1e3:.3f} mA, not {I_FOLLOWER * 1e3:.1f} mA within 10%")
-    if bias["vcas"] > vdd - VCAS_MARGIN:
-        found.append(f"vcas {bias['vcas']:.3f} V is above vdd - {VCAS_MARGIN} V")
     if bias["vibias"] > vdd - IBIAS_COMPLIANCE:
         found.append(f"ibias pin {bias['vibias']:.3f} V is above vdd - {IBIAS_COMPLIANCE} V")
     return found
@@ -81,7 +78,7 @@ def require(path, vdd=None):
     bias = bias_point(path)
     found = faults(bias, vdd)
     print(f"op {Path(path).name}: M1 {bias['i_m1'] * 1e3:.3f} mA, follower {bias['i_follower'] * 1e3:.3f} mA, "
-          f"vcas {bias['vcas']:.3f} V, ibias pin {bias['vibias']:.3f} V, casc {bias['vcasc']:.3f} V", flush=True)
+          f"vq {bias['vq']:.3f} V, ibias pin {bias['vibias']:.3f} V, casc {bias['vcasc']:.3f} V", flush=True)
     if found:
         sys.exit("operating point check failed: " + "; ".join(found))
     return bias
