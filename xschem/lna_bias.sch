@@ -4,48 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {Bias generator} -600 -600 0 0 0.5 0.5 {}
-T {M1 replica, one finger (1/60)
-100 uA, drain held by
-a cascode replica as casc} -300 -520 0 0 0.3 0.3 {}
-T {Replica copy into
-the pmos mirror} 150 -520 0 0 0.3 0.3 {}
-T {Cascode replica at unit density
-over Rc, casc near 100 uA * Rc} 450 -520 0 0 0.3 0.3 {}
-T {Buffer sink bias
-100 uA} 800 -520 0 0 0.3 0.3 {}
-T {Bias line decoupling} 1050 -520 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=ibias}
-C {devices/opin.sym} -600 -370 0 0 {name=p2 lab=vg}
-C {devices/opin.sym} -600 -340 0 0 {name=p3 lab=vcas}
-C {devices/opin.sym} -600 -310 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -140 0 0 {name=Mrep
-l=0.13u
-w=2.667u
-ng=1
+T {Loop-free replica bias} -600 -200 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=ibias}
+C {devices/opin.sym} -600 30 0 0 {name=p2 lab=vg}
+C {devices/ipin.sym} -600 60 0 0 {name=p3 lab=vq}
+C {devices/opin.sym} -600 90 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -600 120 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 150 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=Mref
+l=4u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -170 0 1 {name=l1 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} -220 -140 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -180 -110 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 -140 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -260 0 0 {name=Mrc
-l=0.3u
-w=1.6u
-ng=1
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Mref_d sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l_Mref_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -180 30 0 1 {name=l_Mref_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 0 0 1 {name=l_Mref_b sig_type=std_logic lab=vss}
+T {Bench-current diode, long for
+low output conductance} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Mnp
+l=4u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -290 0 1 {name=l5 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -220 -260 0 0 {name=l6 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} -180 -230 0 1 {name=l7 sig_type=std_logic lab=nr}
-C {devices/lab_pin.sym} -180 -260 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -40 -200 0 0 {name=Rvg
+C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Mnp_d sig_type=std_logic lab=vnp}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l_Mnp_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 80 30 0 1 {name=l_Mnp_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l_Mnp_b sig_type=std_logic lab=vss}
+T {1:1 copy into the PMOS diode} 100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=Rnp
 w=0.5u
 l=5u
 model=rppd
@@ -54,127 +47,303 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} -40 -230 0 1 {name=l9 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -40 -170 0 1 {name=l10 sig_type=std_logic lab=vg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=Mm1
-l=0.13u
-w=2.667u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 sig_type=std_logic lab=nm}
-C {devices/lab_pin.sym} 180 -140 0 0 {name=l12 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 -110 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -140 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=Mmc
-l=0.3u
-w=1.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l15 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 180 -260 0 0 {name=l16 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l17 sig_type=std_logic lab=nm}
-C {devices/lab_pin.sym} 220 -260 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -380 0 0 {name=Mp1
-l=0.5u
-w=4u
-ng=1
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_Rnp_p sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l_Rnp_m sig_type=std_logic lab=vnp}
+T {2.6 kohm drops the copy drain
+to the diode voltage at tt} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 0 0 0 {name=Mpd
+l=2u
+w=240u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -350 0 1 {name=l19 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 180 -380 0 0 {name=l20 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 220 -410 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 -380 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -380 0 0 {name=Mp2
-l=0.5u
-w=4u
-ng=1
+C {devices/lab_pin.sym} 600 30 0 1 {name=l_Mpd_d sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l_Mpd_g sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 600 -30 0 1 {name=l_Mpd_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l_Mpd_b sig_type=std_logic lab=vdd}
+T {PMOS diode, 100 uA,
+wide for low Vdsat} 620 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 200 0 0 {name=Mprep
+l=2u
+w=1580u
+ng=158
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -350 0 1 {name=l23 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 480 -380 0 0 {name=l24 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 520 -410 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 -380 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=Mcr
+C {devices/lab_pin.sym} -180 230 0 1 {name=l_Mprep_d sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} -220 200 0 0 {name=l_Mprep_g sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} -180 170 0 1 {name=l_Mprep_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 200 0 1 {name=l_Mprep_b sig_type=std_logic lab=vdd}
+T {6.6x: 0.66 mA into the replica,
+sets M1 near 6 mA at every corner} -160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 200 0 0 {name=Mrc
 l=0.3u
-w=1.6u
-ng=1
+w=9.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -290 0 1 {name=l27 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 480 -260 0 0 {name=l28 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l29 sig_type=std_logic lab=nrr}
-C {devices/lab_pin.sym} 520 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 520 -140 0 0 {name=Rc
+C {devices/lab_pin.sym} 80 170 0 1 {name=l_Mrc_d sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 40 200 0 0 {name=l_Mrc_g sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 80 230 0 1 {name=l_Mrc_s sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 80 200 0 1 {name=l_Mrc_b sig_type=std_logic lab=vss}
+T {Replica cascode at the units'
+density, gate on vq like the units} 100 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 200 0 0 {name=R1
 w=0.5u
-l=5.5u
+l=58u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l31 sig_type=std_logic lab=nrr}
-C {devices/lab_pin.sym} 520 -110 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=Mp3
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -350 0 1 {name=l33 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 780 -380 0 0 {name=l34 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 820 -410 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 -380 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=Mbn
-l=0.5u
-w=2u
+C {devices/lab_pin.sym} 320 170 0 1 {name=l_R1_p sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l_R1_m sig_type=std_logic lab=vg}
+T {Level shift keeps Mrc saturated,
+30 kohm times the bleed} 360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 200 0 0 {name=Mbl
+l=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -290 0 1 {name=l37 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 780 -260 0 0 {name=l38 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 820 -230 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -260 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 -360 0 0 {name=Cvg
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 -390 0 1 {name=l41 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1100 -330 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1220 -360 0 0 {name=Cvcas
+C {devices/lab_pin.sym} 600 170 0 1 {name=l_Mbl_d sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l_Mbl_g sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 600 230 0 1 {name=l_Mbl_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 200 0 1 {name=l_Mbl_b sig_type=std_logic lab=vss}
+T {Bleed grows with vq, so nd
+follows vdd: 3 to 10 uA} 620 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cff
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -390 0 1 {name=l43 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1340 -360 0 0 {name=Cvbn
+C {devices/lab_pin.sym} 840 170 0 1 {name=l_Cff_p sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 840 230 0 1 {name=l_Cff_m sig_type=std_logic lab=vg}
+T {Bypasses R1 so the
+diode loop has one pole} 880 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=Mrepa
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 370 0 1 {name=l_Mrepa_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l_Mrepa_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} -180 430 0 1 {name=l_Mrepa_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 400 0 1 {name=l_Mrepa_b sig_type=std_logic lab=vss}
+T {M1 replica, 1/10, one finger an
+instance so that length draws average} -160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 400 0 0 {name=Mrepb
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 370 0 1 {name=l_Mrepb_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 40 400 0 0 {name=l_Mrepb_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 80 430 0 1 {name=l_Mrepb_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 400 0 1 {name=l_Mrepb_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=Mrepc
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 370 0 1 {name=l_Mrepc_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l_Mrepc_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 340 430 0 1 {name=l_Mrepc_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l_Mrepc_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 400 0 0 {name=Mrepd
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 370 0 1 {name=l_Mrepd_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 560 400 0 0 {name=l_Mrepd_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 600 430 0 1 {name=l_Mrepd_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 400 0 1 {name=l_Mrepd_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=Mrepe
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 370 0 1 {name=l_Mrepe_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l_Mrepe_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 860 430 0 1 {name=l_Mrepe_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l_Mrepe_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=Mrepf
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l_Mrepf_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l_Mrepf_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l_Mrepf_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l_Mrepf_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 400 0 0 {name=Mrepg
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 370 0 1 {name=l_Mrepg_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 1340 400 0 0 {name=l_Mrepg_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1380 430 0 1 {name=l_Mrepg_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 400 0 1 {name=l_Mrepg_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 400 0 0 {name=Mreph
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 370 0 1 {name=l_Mreph_d sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 1600 400 0 0 {name=l_Mreph_g sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1640 430 0 1 {name=l_Mreph_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 400 0 1 {name=l_Mreph_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -200 600 0 0 {name=Rd1
+w=0.5u
+l=170u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -200 570 0 1 {name=l_Rd1_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} -200 630 0 1 {name=l_Rd1_m sig_type=std_logic lab=vbl}
+T {Divider sets the bleed gate
+at 0.575 vq, 5 uA} -160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 600 0 0 {name=Rd2
+w=0.5u
+l=230u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 60 570 0 1 {name=l_Rd2_p sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 60 630 0 1 {name=l_Rd2_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 600 0 0 {name=Cnd
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l_Cnd_p sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l_Cnd_m sig_type=std_logic lab=vss}
+T {Dominant pole of the diode loop} 360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 580 600 0 0 {name=Cvbl
 model=cap_cmim
 w=20u
 l=20u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 -390 0 1 {name=l45 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1340 -330 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 570 0 1 {name=l_Cvbl_p sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l_Cvbl_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=Mpbn
+l=2u
+w=480u
+ng=48
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 830 0 1 {name=l_Mpbn_d sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} -220 800 0 0 {name=l_Mpbn_g sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} -180 770 0 1 {name=l_Mpbn_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 800 0 1 {name=l_Mpbn_b sig_type=std_logic lab=vdd}
+T {0.2 mA sink reference} -160 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 800 0 0 {name=Mbf
+l=0.13u
+w=13.3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 770 0 1 {name=l_Mbf_d sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 40 800 0 0 {name=l_Mbf_g sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 80 830 0 1 {name=l_Mbf_s sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 80 800 0 1 {name=l_Mbf_b sig_type=std_logic lab=vss}
+T {Follower replica at its density:
+holds x at the rfout level} 100 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=Mbn
+l=0.5u
+w=15.2u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 770 0 1 {name=l_Mbn_d sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l_Mbn_g sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 340 830 0 1 {name=l_Mbn_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 800 0 1 {name=l_Mbn_b sig_type=std_logic lab=vss}
+T {Sink reference, 1/13.2 of Msink} 360 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 800 0 0 {name=R3
+w=0.5u
+l=135u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 580 770 0 1 {name=l_R3_p sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l_R3_m sig_type=std_logic lab=vbn}
+T {Level shift keeps Mbf saturated} 620 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=Mbl2
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 770 0 1 {name=l_Mbl2_d sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l_Mbl2_g sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l_Mbl2_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l_Mbl2_b sig_type=std_logic lab=vss}
+T {Second bleed, as Mbl} 880 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=Cvbn
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l_Cvbn_p sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l_Cvbn_m sig_type=std_logic lab=vss}
+T {Bias line decoupling} 1140 740 0 0 0.2 0.2 {}

@@ -4,37 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {Source follower output buffer} -600 -520 0 0 0.5 0.5 {}
-T {Follower, gm near 40 mS at 3 mA
-into 300 fF || 2 kohm} -300 -460 0 0 0.3 0.3 {}
-T {Sink, 30 times Mbn in lna_bias
-L=0.5 um for output resistance} -300 -200 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=out}
-C {devices/opin.sym} -600 -370 0 0 {name=p2 lab=rfout}
-C {devices/ipin.sym} -600 -340 0 0 {name=p3 lab=vbn}
-C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -600 -280 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=Msf
+T {Source follower output buffer} -600 -200 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=out}
+C {devices/opin.sym} -600 30 0 0 {name=p2 lab=rfout}
+C {devices/ipin.sym} -600 60 0 0 {name=p3 lab=vbn}
+C {devices/iopin.sym} -600 90 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -600 120 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=Msf
 l=0.13u
-w=100u
-ng=20
+w=320u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -180 -270 0 1 {name=l3 sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} -180 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=Msink
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Msf_d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l_Msf_g sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -180 30 0 1 {name=l_Msf_s sig_type=std_logic lab=rfout}
+C {devices/lab_pin.sym} -180 0 0 1 {name=l_Msf_b sig_type=std_logic lab=vss}
+T {Follower, wide so rfout stays
+above 0.4 V at ss_cold} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Msink
 l=0.5u
-w=60u
-ng=12
+w=200u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -110 0 1 {name=l5 sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} -220 -80 0 0 {name=l6 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} -180 -50 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 -80 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Msink_d sig_type=std_logic lab=rfout}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l_Msink_g sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 80 30 0 1 {name=l_Msink_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l_Msink_b sig_type=std_logic lab=vss}
+T {Sink, 2.7 mA, Vdsat 0.25 V at ss_hot} 100 -60 0 0 0.2 0.2 {}

@@ -4,32 +4,142 @@ K {}
 V {}
 S {}
 E {}
-T {Cascode gate drivers} -600 -520 0 0 0.5 0.5 {}
-T {Input inverter
-on vdd} -300 -480 0 0 0.3 0.3 {}
-T {Load gate driver on vcas
-strong pull-up, weak pull-down
-make before break} 0 -480 0 0 0.3 0.3 {}
-T {Dump gate driver on vcas
-same sizes} 300 -480 0 0 0.3 0.3 {}
-T {Gate line decoupling
-0.6 pF, AC ground} 600 -480 0 0 0.3 0.3 {}
-T {Pin 0} -460 -330 0 0 0.3 0.3 {}
-T {Pin 1} -460 -30 0 0 0.3 0.3 {}
-T {Pin 2} -460 270 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=gc0}
-C {devices/ipin.sym} -600 -370 0 0 {name=p2 lab=gc1}
-C {devices/ipin.sym} -600 -340 0 0 {name=p3 lab=gc2}
-C {devices/opin.sym} -600 -310 0 0 {name=p4 lab=gl0}
-C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=gd0}
-C {devices/opin.sym} -600 -250 0 0 {name=p6 lab=gl1}
-C {devices/opin.sym} -600 -220 0 0 {name=p7 lab=gd1}
-C {devices/opin.sym} -600 -190 0 0 {name=p8 lab=gl2}
-C {devices/opin.sym} -600 -160 0 0 {name=p9 lab=gd2}
-C {devices/iopin.sym} -600 -130 0 0 {name=p10 lab=vcas}
-C {devices/iopin.sym} -600 -100 0 0 {name=p11 lab=vdd}
-C {devices/iopin.sym} -600 -70 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -190 0 0 {name=Mn0
+T {Cascode gate drivers} -600 -200 0 0 0.5 0.5 {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=gc0}
+C {devices/ipin.sym} -600 30 0 0 {name=p2 lab=gc1}
+C {devices/ipin.sym} -600 60 0 0 {name=p3 lab=gc2}
+C {devices/opin.sym} -600 90 0 0 {name=p4 lab=gl0}
+C {devices/opin.sym} -600 120 0 0 {name=p5 lab=gd0}
+C {devices/opin.sym} -600 150 0 0 {name=p6 lab=gl1}
+C {devices/opin.sym} -600 180 0 0 {name=p7 lab=gd1}
+C {devices/opin.sym} -600 210 0 0 {name=p8 lab=gl2}
+C {devices/opin.sym} -600 240 0 0 {name=p9 lab=gd2}
+C {devices/opin.sym} -600 270 0 0 {name=p10 lab=vq}
+C {devices/iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -600 330 0 0 {name=p12 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=Rq
+w=2u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -200 -30 0 1 {name=l_Rq_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 30 0 1 {name=l_Rq_m sig_type=std_logic lab=vq}
+T {Quiet supply: 70 ohm into 88 pF,
+recovers a line charge in 6 ns} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=Cq1
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 -30 0 1 {name=l_Cq1_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 60 30 0 1 {name=l_Cq1_m sig_type=std_logic lab=vss}
+T {Ten times the largest line cap} 100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=Cq2
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_Cq2_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l_Cq2_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 580 0 0 0 {name=Cq3
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=l_Cq3_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l_Cq3_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=Cq4
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -30 0 1 {name=l_Cq4_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 840 30 0 1 {name=l_Cq4_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Cq5
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l_Cq5_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l_Cq5_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1360 0 0 0 {name=Cq6
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 -30 0 1 {name=l_Cq6_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1360 30 0 1 {name=l_Cq6_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1620 0 0 0 {name=Cq7
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l_Cq7_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l_Cq7_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=Cq8
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -30 0 1 {name=l_Cq8_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1880 30 0 1 {name=l_Cq8_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2140 0 0 0 {name=Cq9
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -30 0 1 {name=l_Cq9_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2140 30 0 1 {name=l_Cq9_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=Cq10
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l_Cq10_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l_Cq10_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=Cq11
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 -30 0 1 {name=l_Cq11_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2660 30 0 1 {name=l_Cq11_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2920 0 0 0 {name=Cq12
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l_Cq12_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l_Cq12_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=Mxn0
 l=0.13u
 w=1u
 ng=1
@@ -37,11 +147,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -220 0 1 {name=l1 sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} -220 -190 0 0 {name=l2 sig_type=std_logic lab=gc0}
-C {devices/lab_pin.sym} -180 -160 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 -190 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=Mp0
+C {devices/lab_pin.sym} -180 170 0 1 {name=l_Mxn0_d sig_type=std_logic lab=x0}
+C {devices/lab_pin.sym} -220 200 0 0 {name=l_Mxn0_g sig_type=std_logic lab=gc0}
+C {devices/lab_pin.sym} -180 230 0 1 {name=l_Mxn0_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 200 0 1 {name=l_Mxn0_b sig_type=std_logic lab=vss}
+T {Pin inverter, depth one} -160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 200 0 0 {name=Mxp0
 l=0.13u
 w=2u
 ng=1
@@ -49,77 +160,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -270 0 1 {name=l5 sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} -220 -300 0 0 {name=l6 sig_type=std_logic lab=gc0}
-C {devices/lab_pin.sym} -180 -330 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -180 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -190 0 0 {name=Mnl0
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -220 0 1 {name=l9 sig_type=std_logic lab=gl0}
-C {devices/lab_pin.sym} 80 -190 0 0 {name=l10 sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} 120 -160 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 -190 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=Mpl0
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -270 0 1 {name=l13 sig_type=std_logic lab=gl0}
-C {devices/lab_pin.sym} 80 -300 0 0 {name=l14 sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} 120 -330 0 1 {name=l15 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 120 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -190 0 0 {name=Mnd0
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -220 0 1 {name=l17 sig_type=std_logic lab=gd0}
-C {devices/lab_pin.sym} 380 -190 0 0 {name=l18 sig_type=std_logic lab=gc0}
-C {devices/lab_pin.sym} 420 -160 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 -190 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mpd0
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l21 sig_type=std_logic lab=gd0}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=gc0}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l23 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=Cl0
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 700 -280 0 1 {name=l25 sig_type=std_logic lab=gl0}
-C {devices/lab_pin.sym} 700 -220 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 820 -250 0 0 {name=Cd0
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -280 0 1 {name=l27 sig_type=std_logic lab=gd0}
-C {devices/lab_pin.sym} 820 -220 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 110 0 0 {name=Mn1
+C {devices/lab_pin.sym} 80 230 0 1 {name=l_Mxp0_d sig_type=std_logic lab=x0}
+C {devices/lab_pin.sym} 40 200 0 0 {name=l_Mxp0_g sig_type=std_logic lab=gc0}
+C {devices/lab_pin.sym} 80 170 0 1 {name=l_Mxp0_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 200 0 1 {name=l_Mxp0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=Mtn0
 l=0.13u
 w=1u
 ng=1
@@ -127,11 +172,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 80 0 1 {name=l29 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} -220 110 0 0 {name=l30 sig_type=std_logic lab=gc1}
-C {devices/lab_pin.sym} -180 140 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 110 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=Mp1
+C {devices/lab_pin.sym} 340 170 0 1 {name=l_Mtn0_d sig_type=std_logic lab=gc0}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l_Mtn0_g sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 230 0 1 {name=l_Mtn0_s sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l_Mtn0_b sig_type=std_logic lab=vss}
+T {Always-on pass gate, also depth one,
+so both lines see the same delay} 360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 200 0 0 {name=Mtp0
 l=0.13u
 w=2u
 ng=1
@@ -139,77 +186,37 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 30 0 1 {name=l33 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} -220 0 0 0 {name=l34 sig_type=std_logic lab=gc1}
-C {devices/lab_pin.sym} -180 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -180 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 110 0 0 {name=Mnl1
+C {devices/lab_pin.sym} 600 230 0 1 {name=l_Mtp0_d sig_type=std_logic lab=gc0}
+C {devices/lab_pin.sym} 560 200 0 0 {name=l_Mtp0_g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 170 0 1 {name=l_Mtp0_s sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 600 200 0 1 {name=l_Mtp0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mla0
 l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l37 sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 80 110 0 0 {name=l38 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 120 140 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 110 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=Mpl1
-l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 30 0 1 {name=l41 sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l42 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l43 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 110 0 0 {name=Mnd1
+C {devices/lab_pin.sym} 860 230 0 1 {name=l_Mla0_d sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l_Mla0_g sig_type=std_logic lab=x0}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l_Mla0_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 860 200 0 1 {name=l_Mla0_b sig_type=std_logic lab=vdd}
+T {NAND pull-ups on vq, strong,
+so the new path turns on first} 880 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=Mlb0
 l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 80 0 1 {name=l45 sig_type=std_logic lab=gd1}
-C {devices/lab_pin.sym} 380 110 0 0 {name=l46 sig_type=std_logic lab=gc1}
-C {devices/lab_pin.sym} 420 140 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 110 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=Mpd1
-l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 0 1 {name=l49 sig_type=std_logic lab=gd1}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l50 sig_type=std_logic lab=gc1}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l51 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 700 50 0 0 {name=Cl1
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 700 20 0 1 {name=l53 sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 700 80 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 820 50 0 0 {name=Cd1
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 20 0 1 {name=l55 sig_type=std_logic lab=gd1}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 410 0 0 {name=Mn2
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l_Mlb0_d sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l_Mlb0_g sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l_Mlb0_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l_Mlb0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 200 0 0 {name=Mln0
 l=0.13u
 w=1u
 ng=1
@@ -217,11 +224,104 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 380 0 1 {name=l57 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} -220 410 0 0 {name=l58 sig_type=std_logic lab=gc2}
-C {devices/lab_pin.sym} -180 440 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 410 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=Mp2
+C {devices/lab_pin.sym} 1380 170 0 1 {name=l_Mln0_d sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 1340 200 0 0 {name=l_Mln0_g sig_type=std_logic lab=x0}
+C {devices/lab_pin.sym} 1380 230 0 1 {name=l_Mln0_s sig_type=std_logic lab=nl0}
+C {devices/lab_pin.sym} 1380 200 0 1 {name=l_Mln0_b sig_type=std_logic lab=vss}
+T {Weak pull-down waits for the
+other line (gd) to rise} 1400 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 200 0 0 {name=Mlf0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 170 0 1 {name=l_Mlf0_d sig_type=std_logic lab=nl0}
+C {devices/lab_pin.sym} 1600 200 0 0 {name=l_Mlf0_g sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 1640 230 0 1 {name=l_Mlf0_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 200 0 1 {name=l_Mlf0_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 200 0 0 {name=Mda0
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 230 0 1 {name=l_Mda0_d sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 1860 200 0 0 {name=l_Mda0_g sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 1900 170 0 1 {name=l_Mda0_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1900 200 0 1 {name=l_Mda0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 200 0 0 {name=Mdb0
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 230 0 1 {name=l_Mdb0_d sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l_Mdb0_g sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 2160 170 0 1 {name=l_Mdb0_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2160 200 0 1 {name=l_Mdb0_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=Mdn0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l_Mdn0_d sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l_Mdn0_g sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l_Mdn0_s sig_type=std_logic lab=nd0}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l_Mdn0_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 200 0 0 {name=Mdf0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 170 0 1 {name=l_Mdf0_d sig_type=std_logic lab=nd0}
+C {devices/lab_pin.sym} 2640 200 0 0 {name=l_Mdf0_g sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 2680 230 0 1 {name=l_Mdf0_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 200 0 1 {name=l_Mdf0_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2920 200 0 0 {name=Cl0
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 170 0 1 {name=l_Cl0_p sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l_Cl0_m sig_type=std_logic lab=vss}
+T {8.4 pF: 9 ohm at 2.14 GHz} 2960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3180 200 0 0 {name=Cd0
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3180 170 0 1 {name=l_Cd0_p sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 3180 230 0 1 {name=l_Cd0_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=Mxn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 370 0 1 {name=l_Mxn1_d sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l_Mxn1_g sig_type=std_logic lab=gc1}
+C {devices/lab_pin.sym} -180 430 0 1 {name=l_Mxn1_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 400 0 1 {name=l_Mxn1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 400 0 0 {name=Mxp1
 l=0.13u
 w=2u
 ng=1
@@ -229,73 +329,307 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 330 0 1 {name=l61 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} -220 300 0 0 {name=l62 sig_type=std_logic lab=gc2}
-C {devices/lab_pin.sym} -180 270 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -180 300 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 410 0 0 {name=Mnl2
+C {devices/lab_pin.sym} 80 430 0 1 {name=l_Mxp1_d sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 40 400 0 0 {name=l_Mxp1_g sig_type=std_logic lab=gc1}
+C {devices/lab_pin.sym} 80 370 0 1 {name=l_Mxp1_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 400 0 1 {name=l_Mxp1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=Mtn1
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 380 0 1 {name=l65 sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 80 410 0 0 {name=l66 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 120 440 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 410 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=Mpl2
+C {devices/lab_pin.sym} 340 370 0 1 {name=l_Mtn1_d sig_type=std_logic lab=gc1}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l_Mtn1_g sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 430 0 1 {name=l_Mtn1_s sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 340 400 0 1 {name=l_Mtn1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 400 0 0 {name=Mtp1
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 330 0 1 {name=l69 sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 80 300 0 0 {name=l70 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 120 270 0 1 {name=l71 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 120 300 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 410 0 0 {name=Mnd2
+C {devices/lab_pin.sym} 600 430 0 1 {name=l_Mtp1_d sig_type=std_logic lab=gc1}
+C {devices/lab_pin.sym} 560 400 0 0 {name=l_Mtp1_g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 370 0 1 {name=l_Mtp1_s sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 600 400 0 1 {name=l_Mtp1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=Mla1
 l=0.13u
-w=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 430 0 1 {name=l_Mla1_d sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l_Mla1_g sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 860 370 0 1 {name=l_Mla1_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l_Mla1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=Mlb1
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l_Mlb1_d sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l_Mlb1_g sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l_Mlb1_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l_Mlb1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 400 0 0 {name=Mln1
+l=0.13u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 380 0 1 {name=l73 sig_type=std_logic lab=gd2}
-C {devices/lab_pin.sym} 380 410 0 0 {name=l74 sig_type=std_logic lab=gc2}
-C {devices/lab_pin.sym} 420 440 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 410 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=Mpd2
+C {devices/lab_pin.sym} 1380 370 0 1 {name=l_Mln1_d sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 1340 400 0 0 {name=l_Mln1_g sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1380 430 0 1 {name=l_Mln1_s sig_type=std_logic lab=nl1}
+C {devices/lab_pin.sym} 1380 400 0 1 {name=l_Mln1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 400 0 0 {name=Mlf1
 l=0.13u
-w=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 370 0 1 {name=l_Mlf1_d sig_type=std_logic lab=nl1}
+C {devices/lab_pin.sym} 1600 400 0 0 {name=l_Mlf1_g sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 1640 430 0 1 {name=l_Mlf1_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 400 0 1 {name=l_Mlf1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 400 0 0 {name=Mda1
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 430 0 1 {name=l_Mda1_d sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 1860 400 0 0 {name=l_Mda1_g sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1900 370 0 1 {name=l_Mda1_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1900 400 0 1 {name=l_Mda1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 400 0 0 {name=Mdb1
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 430 0 1 {name=l_Mdb1_d sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l_Mdb1_g sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 2160 370 0 1 {name=l_Mdb1_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2160 400 0 1 {name=l_Mdb1_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=Mdn1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l_Mdn1_d sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l_Mdn1_g sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l_Mdn1_s sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l_Mdn1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 400 0 0 {name=Mdf1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 370 0 1 {name=l_Mdf1_d sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 2640 400 0 0 {name=l_Mdf1_g sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 2680 430 0 1 {name=l_Mdf1_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 400 0 1 {name=l_Mdf1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2920 400 0 0 {name=Cl1
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 370 0 1 {name=l_Cl1_p sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 2920 430 0 1 {name=l_Cl1_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3180 400 0 0 {name=Cd1
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3180 370 0 1 {name=l_Cd1_p sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 3180 430 0 1 {name=l_Cd1_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=Mxn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 570 0 1 {name=l_Mxn2_d sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} -220 600 0 0 {name=l_Mxn2_g sig_type=std_logic lab=gc2}
+C {devices/lab_pin.sym} -180 630 0 1 {name=l_Mxn2_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 600 0 1 {name=l_Mxn2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=Mxp2
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 330 0 1 {name=l77 sig_type=std_logic lab=gd2}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l78 sig_type=std_logic lab=gc2}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l79 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 700 350 0 0 {name=Cl2
+C {devices/lab_pin.sym} 80 630 0 1 {name=l_Mxp2_d sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l_Mxp2_g sig_type=std_logic lab=gc2}
+C {devices/lab_pin.sym} 80 570 0 1 {name=l_Mxp2_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 600 0 1 {name=l_Mxp2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=Mtn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l_Mtn2_d sig_type=std_logic lab=gc2}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l_Mtn2_g sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l_Mtn2_s sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l_Mtn2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 600 0 0 {name=Mtp2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 630 0 1 {name=l_Mtp2_d sig_type=std_logic lab=gc2}
+C {devices/lab_pin.sym} 560 600 0 0 {name=l_Mtp2_g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 570 0 1 {name=l_Mtp2_s sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 600 600 0 1 {name=l_Mtp2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=Mla2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 630 0 1 {name=l_Mla2_d sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l_Mla2_g sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l_Mla2_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l_Mla2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=Mlb2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l_Mlb2_d sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l_Mlb2_g sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l_Mlb2_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l_Mlb2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 600 0 0 {name=Mln2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 570 0 1 {name=l_Mln2_d sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 1340 600 0 0 {name=l_Mln2_g sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1380 630 0 1 {name=l_Mln2_s sig_type=std_logic lab=nl2}
+C {devices/lab_pin.sym} 1380 600 0 1 {name=l_Mln2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 600 0 0 {name=Mlf2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 570 0 1 {name=l_Mlf2_d sig_type=std_logic lab=nl2}
+C {devices/lab_pin.sym} 1600 600 0 0 {name=l_Mlf2_g sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 1640 630 0 1 {name=l_Mlf2_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 600 0 1 {name=l_Mlf2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 600 0 0 {name=Mda2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 630 0 1 {name=l_Mda2_d sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 1860 600 0 0 {name=l_Mda2_g sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1900 570 0 1 {name=l_Mda2_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1900 600 0 1 {name=l_Mda2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 600 0 0 {name=Mdb2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2160 630 0 1 {name=l_Mdb2_d sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l_Mdb2_g sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 2160 570 0 1 {name=l_Mdb2_s sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2160 600 0 1 {name=l_Mdb2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=Mdn2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l_Mdn2_d sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l_Mdn2_g sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l_Mdn2_s sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l_Mdn2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 600 0 0 {name=Mdf2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 570 0 1 {name=l_Mdf2_d sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 2640 600 0 0 {name=l_Mdf2_g sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 2680 630 0 1 {name=l_Mdf2_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 600 0 1 {name=l_Mdf2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2920 600 0 0 {name=Cl2
 model=cap_cmim
-w=20u
-l=20u
+w=75u
+l=75u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 320 0 1 {name=l81 sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 700 380 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 820 350 0 0 {name=Cd2
+C {devices/lab_pin.sym} 2920 570 0 1 {name=l_Cl2_p sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 2920 630 0 1 {name=l_Cl2_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3180 600 0 0 {name=Cd2
 model=cap_cmim
-w=20u
-l=20u
+w=75u
+l=75u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 320 0 1 {name=l83 sig_type=std_logic lab=gd2}
-C {devices/lab_pin.sym} 820 380 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3180 570 0 1 {name=l_Cd2_p sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 3180 630 0 1 {name=l_Cd2_m sig_type=std_logic lab=vss}

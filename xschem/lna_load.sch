@@ -4,26 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {Tank load and supply decoupling} -600 -520 0 0 0.5 0.5 {}
-T {Tunes Ld = 3.7 nH to 2140 MHz
-with drain, buffer and wiring C} -300 -420 0 0 0.3 0.3 {}
-T {Loaded Q near 3.5
-top gain near 18.8 dB} 0 -420 0 0 0.3 0.3 {}
-T {Supply decoupling, 5.4 pF
-Rdec damps the bond wire} 300 -420 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=out}
-C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=vdd}
-C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=Ct
+T {Tank load and supply decoupling} -600 -200 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=out}
+C {devices/iopin.sym} -600 30 0 0 {name=p2 lab=vdd}
+C {devices/iopin.sym} -600 60 0 0 {name=p3 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ct
 model=cap_cmim
 w=28.5u
 l=28.5u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 -230 0 1 {name=l1 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -200 -170 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 100 -200 0 0 {name=Rp
+C {devices/lab_pin.sym} -200 -30 0 1 {name=l_Ct_p sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -200 30 0 1 {name=l_Ct_m sig_type=std_logic lab=vdd}
+T {Tunes Ld = 3.7 nH to 2140 MHz} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=Rp
 w=2u
 l=1.8u
 model=rppd
@@ -32,19 +27,58 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 100 -230 0 1 {name=l3 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 100 -170 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 -240 0 0 {name=Cdec
+C {devices/lab_pin.sym} 60 -30 0 1 {name=l_Rp_p sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 60 30 0 1 {name=l_Rp_m sig_type=std_logic lab=vdd}
+T {Loaded Q near 3.5} 100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=Cdec1
 model=cap_cmim
-w=60u
-l=60u
+w=70u
+l=70u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 -270 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 -210 0 1 {name=l6 sig_type=std_logic lab=dmp}
-C {sg13g2_pr/rsil.sym} 400 -120 0 0 {name=Rdec
-w=2u
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_Cdec1_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l_Cdec1_m sig_type=std_logic lab=dmp}
+T {37 pF: resonates with the
+1 nH bond wire at 0.83 GHz} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 580 0 0 0 {name=Cdec2
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=l_Cdec2_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l_Cdec2_m sig_type=std_logic lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=Cdec3
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -30 0 1 {name=l_Cdec3_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 30 0 1 {name=l_Cdec3_m sig_type=std_logic lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Cdec4
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l_Cdec4_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l_Cdec4_m sig_type=std_logic lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 1360 0 0 0 {name=Cdec5
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 -30 0 1 {name=l_Cdec5_p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1360 30 0 1 {name=l_Cdec5_m sig_type=std_logic lab=dmp}
+C {sg13g2_pr/rsil.sym} 1620 0 0 0 {name=Rdec
+w=3u
 l=1u
 model=rsil
 body=vss
@@ -52,5 +86,6 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 400 -150 0 1 {name=l7 sig_type=std_logic lab=dmp}
-C {devices/lab_pin.sym} 400 -90 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l_Rdec_p sig_type=std_logic lab=dmp}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l_Rdec_m sig_type=std_logic lab=vss}
+T {5 ohm damps that resonance} 1660 -60 0 0 0.2 0.2 {}
