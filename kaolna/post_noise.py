@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kaolna import noise, opcheck
+from kaolna import freq, noise, opcheck
 from kaolna.report import emit_many
 from kaolna.wrdata import read_wrdata
 
@@ -14,7 +14,8 @@ def main():
     # Match the two sweeps point by point
     gain = read_wrdata(folder / "gain_vs.txt")
     density = read_wrdata(folder / "onoise.txt")
-    if not np.allclose(gain["frequency"], density["frequency"], rtol=1e-9):
+    same = gain["frequency"].shape == density["frequency"].shape
+    if not (same and np.all(freq.same(gain["frequency"], density["frequency"]))):
         raise SystemExit("noise and gain sweeps differ in frequency")
 
     emit_many("nf_db", noise.nf_db(density["onoise_v2hz"], gain["gain_vs"]))

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from kaolna import freq
+
 _UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 _FORMATS = {"DB", "MA", "RI"}
 
@@ -46,7 +48,7 @@ def _check_touchstone(path, nports):
             raise ValueError(f"{where}: non-numeric token") from None
         if not np.all(np.isfinite(values)):
             raise ValueError(f"{where}: non-finite value")
-        if frequencies and values[0] <= frequencies[-1]:
+        if frequencies and freq.at_most(values[0], frequencies[-1]):
             raise ValueError(f"{where}: frequency does not increase")
         frequencies.append(values[0])
 
@@ -82,11 +84,12 @@ def s11_db(net, freqs_hz):
     f = net.f
     if not np.all(np.isfinite(freqs_hz)):
         raise ValueError("non-finite frequency")
-    if freqs_hz.min() < f[0] or freqs_hz.max() > f[-1]:
+    if not (np.all(freq.at_least(freqs_hz, f[0])) and np.all(freq.at_most(freqs_hz, f[-1]))):
         raise ValueError(
             f"frequencies {freqs_hz.min():g}-{freqs_hz.max():g} Hz outside "
             f"the file range {f[0]:g}-{f[-1]:g} Hz"
         )
+    # A band edge within the tolerance takes the file's edge point
     s11 = net.s[:, 0, 0]
     value = np.interp(freqs_hz, f, s11.real) + 1j * np.interp(freqs_hz, f, s11.imag)
     return 20.0 * np.log10(np.abs(value))
@@ -118,9 +121,9 @@ def mu_min(net2p, fmin=None, fmax=None):
     f = net2p.f
     keep = np.ones(len(f), dtype=bool)
     if fmin is not None:
-        keep &= f >= fmin
+        keep &= freq.at_least(f, fmin)
     if fmax is not None:
-        keep &= f <= fmax
+        keep &= freq.at_most(f, fmax)
     if not keep.any():
         raise ValueError("no frequency point inside the range")
 

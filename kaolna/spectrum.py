@@ -3,6 +3,8 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from kaolna import freq
+
 MIN_SAMPLES_PER_PERIOD = 8
 GRID_SAMPLES_PER_PERIOD = 32
 
@@ -78,7 +80,7 @@ def two_tone_products(t, vin, vout, f1, f2, window, balance_tol=0.05):
     phase_error_deg shows how far the referred products sit from the real axis.
     """
     f_low, f_high = sorted((float(f1), float(f2)))
-    if f_low == f_high:
+    if freq.same(f_low, f_high):
         raise ValueError("the two tones must differ")
     im3_low_freq = 2.0 * f_low - f_high
     im3_high_freq = 2.0 * f_high - f_low

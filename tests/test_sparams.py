@@ -99,3 +99,52 @@ def test_mu_min_empty_range():
     net = load_touchstone(CASES / "mu_mixed.s2p")
     with pytest.raises(ValueError):
         mu_min(net, fmin=3e9)
+
+
+# Band edges read from GHz files, R20
+
+BAND = (2.11e9, 2.17e9)
+
+
+@pytest.mark.parametrize("name", ["band_edge_low.s2p", "band_edge_high.s2p"])
+def test_s11_band_edges_by_rounding(name):
+    # Each file's edge points lie 0.1 Hz outside the band on one side
+    net = load_touchstone(CASES / name)
+    got = s11_db(net, list(BAND))
+    want = 20 * np.log10([0.1, 0.3])
+    assert np.allclose(got, want, atol=1e-9), f"{name}: {got} against {want}"
+
+
+@pytest.mark.parametrize("name, mu_want, f_want", [
+    ("band_edge_low.s2p", 1.25, 2.11e9),
+    ("band_edge_high.s2p", 1.25, 2.17e9),
+])
+def test_mu_min_keeps_band_edges(name, mu_want, f_want):
+    # The worst point is the edge that rounding puts outside the band
+    mu, freq = mu_min(load_touchstone(CASES / name), *BAND)
+    assert abs(mu - mu_want) < 1e-9 and freq == pytest.approx(f_want, rel=1e-9), f"{name}: mu {mu} at {freq}"
+
+
+@pytest.mark.parametrize("name", ["band_edge_low.s2p", "band_edge_high.s2p"])
+def test_s11_tolerance_is_one_ppm(name):
+    net = load_touchstone(CASES / name)
+    s11_db(net, [2.11e9 * (1 - 0.6e-6), 2.17e9 * (1 + 0.6e-6)])
+    with pytest.raises(ValueError):
+        s11_db(net, [2.11e9 * (1 - 1.5e-6)])
+    with pytest.raises(ValueError):
+        s11_db(net, [2.17e9 * (1 + 1.5e-6)])
+
+
+@pytest.mark.parametrize("name", ["band_edge_low.s2p", "band_edge_high.s2p"])
+def test_mu_min_tolerance_is_one_ppm(name):
+    net = load_touchstone(CASES / name)
+    # Bounds 0.6 ppm inside the edge points still keep them, 1.5 ppm inside drop them
+    mu, _ = mu_min(net, 2.11e9 * (1 + 0.6e-6), 2.17e9 * (1 - 0.6e-6))
+    assert abs(mu - 1.25) < 1e-9, f"{name}: mu {mu}"
+    mu, freq = mu_min(net, 2.11e9 * (1 + 1.5e-6), 2.17e9 * (1 - 1.5e-6))
+    assert abs(mu - 2.0) < 1e-9 and freq == pytest.approx(2.14e9), f"{name}: mu {mu} at {freq}"
+
+
+def test_near_repeated_frequency_fails():
+    with pytest.raises(ValueError):
+        load_touchstone(CASES / "near_repeated_freq.s2p")
