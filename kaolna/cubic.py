@@ -40,8 +40,21 @@ def _levels(amps, *series):
     return amps, arrays
 
 
+def _same_signs(fund, im3):
+    """Refuse products whose sign changes between levels: that is not a cubic."""
+    if np.any(fund == 0.0) or np.any(im3 == 0.0):
+        raise ValueError("a product is zero, so its sign is undecided")
+    if np.any(np.sign(fund) != np.sign(fund[0])):
+        raise ValueError(f"fundamental changes sign between levels: {fund.tolist()}")
+    # IM3 relative to the fundamental's sign
+    relative = np.sign(im3) * np.sign(fund)
+    if np.any(relative != relative[0]):
+        raise ValueError(f"IM3 changes sign between levels: {im3.tolist()}")
+
+
 def fit_a1_a3(amps, fund, im3):
     amps, (fund, im3) = _levels(amps, fund, im3)
+    _same_signs(fund, im3)
 
     # Build the two row groups
     zeros = np.zeros_like(amps)
@@ -76,6 +89,8 @@ def im3_slope(amps, im3):
     amps, (im3,) = _levels(amps, im3)
     if np.any(im3 == 0.0):
         raise ValueError("IM3 amplitude is zero")
+    if np.any(np.sign(im3) != np.sign(im3[0])):
+        raise ValueError(f"IM3 changes sign between levels: {im3.tolist()}")
     if np.ptp(amps) == 0.0:
         raise ValueError("a slope needs two different levels")
     slope, _ = np.polyfit(20.0 * np.log10(amps), 20.0 * np.log10(np.abs(im3)), 1)
@@ -96,6 +111,9 @@ def available_power_dbm(v_port_peak, zin, rs=50.0):
         raise ValueError("non-finite input")
     if v_port_peak <= 0.0 or rs <= 0.0 or zin == 0.0:
         raise ValueError("port voltage and source resistance must be positive, zin non-zero")
+    # A negative input resistance gives power back, so available power means nothing
+    if zin.real < 0.0:
+        raise ValueError(f"input impedance {zin:g} has a negative real part")
 
     # Refer the port voltage back to the source EMF
     source = v_port_peak * (zin + rs) / zin

@@ -98,3 +98,62 @@ def test_iip3_dbm_off_fifty():
     assert iip3_dbm(A1, A3, 70.0) == pytest.approx(want), "IIP3 at 70 ohm"
     assert want == pytest.approx(5.13915, abs=1e-4)
     assert iip3_dbm(A1, A3, 50.0, rs=50.0) == pytest.approx(10 * np.log10(400 / 9 / 10))
+
+
+# Refusals of R20
+
+@pytest.mark.parametrize("signs", [(1.0, -1.0), (-1.0, 1.0)])
+@pytest.mark.parametrize("a1", [A1, -A1])
+def test_fit_refuses_im3_sign_change(signs, a1):
+    # Magnitudes of a true cubic, IM3 signs flipped at one level, either level first
+    amps = np.array([0.05, 0.1])
+    products = [two_tone(a1, 0.0, A3, amp) for amp in amps]
+    fund = [p["fund"] for p in products]
+    im3 = [sign * abs(p["im3"]) for sign, p in zip(signs, products)]
+    with pytest.raises(ValueError, match="IM3 changes sign"):
+        fit_a1_a3(amps, fund, im3)
+    with pytest.raises(ValueError, match="IM3 changes sign"):
+        im3_slope(amps, im3)
+
+
+@pytest.mark.parametrize("signs", [(1.0, -1.0), (-1.0, 1.0)])
+def test_fit_refuses_fundamental_sign_change(signs):
+    amps = np.array([0.05, 0.1])
+    products = [two_tone(A1, 0.0, A3, amp) for amp in amps]
+    fund = [sign * p["fund"] for sign, p in zip(signs, products)]
+    im3 = [sign * p["im3"] for sign, p in zip(signs, products)]
+    with pytest.raises(ValueError, match="fundamental changes sign"):
+        fit_a1_a3(amps, fund, im3)
+
+
+@pytest.mark.parametrize("a1, a3", [(A1, A3), (A1, -A3), (-A1, A3), (-A1, -A3)])
+def test_fit_keeps_every_consistent_sign(a1, a3):
+    # IM3 of either sign relative to the fundamental, inverting or not
+    amps = np.array([0.1, 0.05])
+    products = [two_tone(a1, 0.0, a3, amp) for amp in amps]
+    got = fit_a1_a3(amps, [p["fund"] for p in products], [p["im3"] for p in products])
+    assert got == pytest.approx((a1, a3), rel=1e-9), f"{got}"
+
+
+def test_fit_refuses_zero_im3():
+    with pytest.raises(ValueError):
+        fit_a1_a3([0.05, 0.1], [0.5, 1.0], [0.0, -0.0225])
+
+
+@pytest.mark.parametrize("zin", [-1e-3 + 50j, -30.0 + 20j, -30.0 - 20j, -70.0])
+def test_available_power_refuses_negative_resistance(zin):
+    with pytest.raises(ValueError, match="negative real part"):
+        available_power_dbm(1.0, zin)
+    with pytest.raises(ValueError, match="negative real part"):
+        iip3_dbm(A1, A3, zin)
+
+
+@pytest.mark.parametrize("zin, dbm", [
+    # 50/(30 - 20j) = (30 + 20j)/26, |1 + that|^2 = 5.2308, over 400 ohm: 11.1651 dBm
+    (30.0 - 20j, 11.16506),
+    # 50/(50j) = -j, |1 - j|^2 = 2, over 400 ohm: 5 mW
+    (1e-3 + 50j, 6.98970),
+])
+def test_available_power_keeps_positive_resistance(zin, dbm):
+    # Negative reactance and a nearly lossless input stay valid
+    assert available_power_dbm(1.0, zin) == pytest.approx(dbm, abs=1e-4)
