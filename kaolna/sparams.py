@@ -6,6 +6,7 @@ import numpy as np
 import skrf
 
 from kaolna import freq
+from kaolna.steps import check_code
 
 _UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 _FORMATS = {"DB", "MA", "RI"}
@@ -96,6 +97,8 @@ def s11_db(net, freqs_hz):
 
 
 def s11_spread_db(s11_db_by_code):
+    for code in s11_db_by_code:
+        check_code(code)
     if len(s11_db_by_code) < 2:
         raise ValueError("a spread needs at least two codes")
     try:

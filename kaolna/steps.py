@@ -1,11 +1,41 @@
 """Gain step figures."""
 
+import numbers
+
 import numpy as np
 
 CODES = (0, 1, 2, 3)
 
+# Thermometer pins (gc2, gc1, gc0) of each code
+_PINS = {3: (1, 1, 1), 2: (0, 1, 1), 1: (0, 0, 1), 0: (0, 0, 0)}
+
+
+def check_code(code):
+    """Return the code as an int, or refuse anything but 0, 1, 2 and 3."""
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, numbers.Integral) or int(code) not in CODES:
+        raise ValueError(f"unknown gain code {code!r}, expected one of {CODES}")
+    return int(code)
+
+
+def pins(code):
+    """Pin levels (gc2, gc1, gc0) of a code."""
+    return _PINS[check_code(code)]
+
+
+def code_of_pins(gc2, gc1, gc0):
+    """Code of a thermometer pin pattern; the other four patterns are refused."""
+    pattern = (gc2, gc1, gc0)
+    if any(isinstance(level, (bool, np.bool_)) or level not in (0, 1) for level in pattern):
+        raise ValueError(f"pin levels must be 0 or 1, got {pattern}")
+    for code, levels in _PINS.items():
+        if levels == pattern:
+            return code
+    raise ValueError(f"pins gc2 gc1 gc0 = {pattern} are not a thermometer code")
+
 
 def _table(gain_db_by_code):
+    for code in gain_db_by_code:
+        check_code(code)
     missing = [code for code in CODES if code not in gain_db_by_code]
     if missing:
         raise ValueError(f"gain codes missing: {missing}")

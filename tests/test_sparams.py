@@ -148,3 +148,10 @@ def test_mu_min_tolerance_is_one_ppm(name):
 def test_near_repeated_frequency_fails():
     with pytest.raises(ValueError):
         load_touchstone(CASES / "near_repeated_freq.s2p")
+
+
+@pytest.mark.parametrize("code", [4, -1, 2.5, "0"])
+def test_spread_refuses_unknown_code(code):
+    table = {0: np.array([-10.0]), 1: np.array([-14.0]), code: np.array([-30.0])}
+    with pytest.raises(ValueError, match="unknown gain code"):
+        s11_spread_db(table)
