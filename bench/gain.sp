@@ -25,7 +25,8 @@ foreach code 3 2 1 0
   alterparam code=$code
   reset
   op
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
+  let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
   ac lin 7 2.11G 2.17G
   let gain_db = db(v(rfout)/v(rfin))
   wrdata gain_c{$code}.txt gain_db

@@ -19,7 +19,8 @@ set wr_vecnames
 option numdgt=9
 
 op
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
+let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
 
 * idle current after settling, taken from a transient
 tran 50p 60n

@@ -27,7 +27,8 @@ foreach code 3 2 1 0
   alterparam cblock=10n
   reset
   op
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout)
+  let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
 
   * two ports, 0.1 to 10 GHz
   sp dec 20 100meg 10g

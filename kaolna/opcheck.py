@@ -13,15 +13,17 @@ MACRO = Path(__file__).resolve().parent.parent / "spice" / "kaolna_lna.spice"
 # Design bias and its tolerance
 I_M1 = 6.0e-3
 I_FOLLOWER = 3.0e-3
-I_BIAS = 0.4e-3
 TOLERANCE = 0.10
 IBIAS_COMPLIANCE = 0.2
+# M1's Vdsat of about 0.15 V plus 0.1 V of margin
+CASC_MIN = 0.25
 
 _COIL = re.compile(r"^X(L\w+)\s+\S+\s+\S+\s+coil\s+l=([0-9.eE+-]+)n\s*$", re.M)
 
 
-def coil_losses(macro=MACRO):
+def coil_losses(macro=None):
     """Series loss of each coil of the macro, Q = 10 at 2140 MHz."""
+    macro = MACRO if macro is None else macro
     text = Path(macro).read_text()
     losses = {name: 2 * math.pi * 2.14e9 * float(value) * 1e-9 / 10 for name, value in _COIL.findall(text)}
     if "Ls" not in losses:
@@ -29,21 +31,29 @@ def coil_losses(macro=MACRO):
     return losses
 
 
-def bias_point(path, macro=MACRO):
-    """Currents and voltages from an op record written by a bench."""
+def bias_point(path, macro=None):
+    """Currents and voltages from an op record written by a bench.
+
+    The record holds i_follower, the follower's own drain current, which every
+    bench takes as @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids].
+    """
     vectors = read_wrdata(path)
-    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vq)", "v(ibias)", "v(xdut.casc)", "v(rfout)"]
+    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vq)", "v(ibias)", "v(xdut.casc)", "v(rfout)",
+              "i_follower"]
     missing = [name for name in needed if name not in vectors]
     if missing:
         raise ValueError(f"{path}: op record lacks {missing}")
+    rows = {len(vectors[name]) for name in needed}
+    if rows != {1}:
+        raise ValueError(f"{path}: op record must hold one row, holds {sorted(rows)}")
     value = {name: float(vectors[name][0]) for name in needed}
+
+    # M1's own source current through the series loss of its source coil
     i_m1 = value["v(xdut.src)"] / coil_losses(macro)["Ls"]
-    i_supply = -value["i(vsup)"] - value["i(vdump)"]
     return {
         "i_m1": i_m1,
-        "i_supply": i_supply,
-        # Follower current is what is left once M1 and the nominal bias branches are taken off.
-        "i_follower": i_supply - i_m1 - I_BIAS,
+        "i_supply": -value["i(vsup)"] - value["i(vdump)"],
+        "i_follower": value["i_follower"],
         "vdd": value["v(vdd)"],
         "vq": value["v(xdut.vq)"],
         "vibias": value["v(ibias)"],
@@ -55,12 +65,17 @@ def bias_point(path, macro=MACRO):
 def faults(bias, vdd):
     """Reasons why the bias point is not the design's; empty when it is."""
     found = []
+    undecided = [key for key in ("i_m1", "i_follower", "vibias", "vcasc") if not math.isfinite(bias[key])]
+    if undecided or not math.isfinite(vdd):
+        return [f"non-finite {undecided or 'vdd'}"]
     if abs(bias["i_m1"] / I_M1 - 1) > TOLERANCE:
         found.append(f"M1 carries {bias['i_m1'] * 1e3:.3f} mA, not {I_M1 * 1e3:.1f} mA within 10%")
     if abs(bias["i_follower"] / I_FOLLOWER - 1) > TOLERANCE:
         found.append(f"follower carries {bias['i_follower'] * 1e3:.3f} mA, not {I_FOLLOWER * 1e3:.1f} mA within 10%")
     if bias["vibias"] > vdd - IBIAS_COMPLIANCE:
         found.append(f"ibias pin {bias['vibias']:.3f} V is above vdd - {IBIAS_COMPLIANCE} V")
+    if bias["vcasc"] < CASC_MIN:
+        found.append(f"casc {bias['vcasc']:.3f} V is below {CASC_MIN} V")
     return found
 
 
@@ -78,7 +93,8 @@ def require(path, vdd=None):
     bias = bias_point(path)
     found = faults(bias, vdd)
     print(f"op {Path(path).name}: M1 {bias['i_m1'] * 1e3:.3f} mA, follower {bias['i_follower'] * 1e3:.3f} mA, "
-          f"vq {bias['vq']:.3f} V, ibias pin {bias['vibias']:.3f} V, casc {bias['vcasc']:.3f} V", flush=True)
+          f"supply {bias['i_supply'] * 1e3:.3f} mA, vq {bias['vq']:.3f} V, ibias pin {bias['vibias']:.3f} V, "
+          f"casc {bias['vcasc']:.3f} V, rfout {bias['vrfout']:.3f} V", flush=True)
     if found:
         sys.exit("operating point check failed: " + "; ".join(found))
     return bias

@@ -1,0 +1,80 @@
+"""Operating-point check tests."""
+
+from pathlib import Path
+
+import pytest
+
+from kaolna.opcheck import bias_point, coil_losses, faults, require
+
+CASES = Path(__file__).parent / "cases"
+MACRO = CASES / "macro_coils.spice"
+# 2 pi 2.14 GHz 0.95 nH / 10
+R_LS = 1.277372
+
+
+def good():
+    return {"i_m1": 6.0e-3, "i_follower": 3.0e-3, "vibias": 0.7, "vcasc": 0.32}
+
+
+def test_coil_loss_from_macro():
+    assert coil_losses(MACRO)["Ls"] == pytest.approx(R_LS, rel=1e-6)
+
+
+def test_follower_from_its_own_device():
+    # The supply current of this record would give 5.6 mA by subtraction
+    bias = bias_point(CASES / "op_good.txt", MACRO)
+    assert bias["i_follower"] == pytest.approx(3.0e-3, rel=1e-9)
+    assert bias["i_m1"] == pytest.approx(6.0e-3, rel=1e-6)
+    assert bias["i_supply"] == pytest.approx(12.0e-3, rel=1e-6)
+    assert bias["vcasc"] == 0.32 and bias["vibias"] == 0.698
+    assert faults(bias, 1.2) == []
+
+
+@pytest.mark.parametrize("name", ["op_no_follower.txt", "op_two_rows.txt", "absent.txt"])
+def test_bad_record_fails(name):
+    with pytest.raises((ValueError, FileNotFoundError)):
+        bias_point(CASES / name, MACRO)
+
+
+@pytest.mark.parametrize("key, value, bad", [
+    ("i_m1", 5.45e-3, False), ("i_m1", 5.35e-3, True),
+    ("i_m1", 6.55e-3, False), ("i_m1", 6.65e-3, True),
+    ("i_follower", 2.75e-3, False), ("i_follower", 2.65e-3, True),
+    ("i_follower", 3.25e-3, False), ("i_follower", 3.35e-3, True),
+    ("i_follower", -3.0e-3, True),
+    ("vcasc", 0.26, False), ("vcasc", 0.24, True),
+    ("vibias", 0.99, False), ("vibias", 1.01, True),
+])
+def test_limits(key, value, bad):
+    # Currents within 10%, casc at least 0.25 V, ibias at most vdd - 0.2 V at vdd = 1.2 V
+    bias = good()
+    bias[key] = value
+    found = faults(bias, 1.2)
+    assert bool(found) == bad, f"{key} = {value}: {found}"
+
+
+@pytest.mark.parametrize("key", ["i_m1", "i_follower", "vibias", "vcasc"])
+def test_nan_is_a_fault(key):
+    bias = good()
+    bias[key] = float("nan")
+    assert faults(bias, 1.2) != []
+
+
+def test_ibias_limit_follows_vdd():
+    bias = good()
+    bias["vibias"] = 0.9
+    assert faults(bias, 1.2) == [] and faults(bias, 1.08) != []
+
+
+def test_failed_check_prints_no_figure(capsys, monkeypatch):
+    monkeypatch.setattr("kaolna.opcheck.MACRO", MACRO)
+    with pytest.raises(SystemExit) as stop:
+        require(CASES / "op_low_casc.txt", vdd=1.2)
+    assert stop.value.code not in (None, 0) and "casc 0.199 V" in str(stop.value.code)
+    out = capsys.readouterr().out
+    assert "casc 0.199 V" in out and " = " not in out, out
+
+
+def test_passed_check_returns_the_point(monkeypatch):
+    monkeypatch.setattr("kaolna.opcheck.MACRO", MACRO)
+    assert require(CASES / "op_good.txt", vdd=1.2)["i_follower"] == pytest.approx(3.0e-3)
