@@ -9,10 +9,12 @@
 Vsrc src 0 dc 0 sin(0 {amplitude} 2.14G)
 Rsrc src rfin 50
 
-* pins stepped 3, 2, 1, 0 every 45 ns with 200 ps edges
-Vgc0 pin0 0 pwl(0 {vdd} 135n {vdd} 135.2n 0)
-Vgc1 pin1 0 pwl(0 {vdd} 90n {vdd} 90.2n 0)
-Vgc2 pin2 0 pwl(0 {vdd} 45n {vdd} 45.2n 0)
+* pins step the code 3, 2, 1, 0, 1, 2, 3, each held 120 ns, with 200 ps edges at every multiple of the hold
+* (kaolna/post_tran.py reads the same schedule); thermometer code: 3 = 111, 2 = 011, 1 = 001, 0 = 000 on gc2 gc1 gc0
+.param hold=120n edge=200p
+Vgc2 pin2 0 pwl(0 {vdd} {hold} {vdd} {hold+edge} 0 {6*hold} 0 {6*hold+edge} {vdd})
+Vgc1 pin1 0 pwl(0 {vdd} {2*hold} {vdd} {2*hold+edge} 0 {5*hold} 0 {5*hold+edge} {vdd})
+Vgc0 pin0 0 pwl(0 {vdd} {3*hold} {vdd} {3*hold+edge} 0 {4*hold} 0 {4*hold+edge} {vdd})
 
 .control
 set num_threads=1
@@ -24,7 +26,9 @@ op
 let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
 wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
 
-tran 5p 180n 0 10p
-wrdata tran.txt v(rfin) v(rfout)
+* seven holds of 120 ns, saving only what the post script reads
+save v(rfin) v(rfout) v(xdut.casc) v(ibias) v(vdd) v(pin0) v(pin1) v(pin2)
+tran 5p 840n 0 10p
+wrdata tran.txt v(rfin) v(rfout) v(xdut.casc) v(ibias) v(vdd) v(pin0) v(pin1) v(pin2)
 .endc
 .end

@@ -30,3 +30,14 @@ def emit_many(name, values, unit=None):
     if not lines:
         raise ValueError(f"{name}: no values")
     print("\n".join(lines), flush=True)
+
+
+def emit_table(rows, unit=None):
+    """Print several figures, each a (name, value or values) pair, or nothing if one is bad."""
+    lines = []
+    for name, values in rows:
+        values = np.ravel(values)
+        if not values.size:
+            raise ValueError(f"{name}: no values")
+        lines.extend(_line(name, value, unit) for value in values)
+    print("\n".join(lines), flush=True)

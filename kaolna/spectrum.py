@@ -66,6 +66,56 @@ def tone_phasors(t, v, freqs, window=None):
     return phasors
 
 
+def cycle_phasors(t, v, frequency, stop, count):
+    """Complex peak amplitude at frequency over each of count whole cycles ending at stop.
+
+    Returns the start time of each cycle, earliest first, and its phasor, with
+    phases referred to t = 0. The mean of the phasors is the phasor of the
+    whole span, so an envelope and a window read from it agree.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    frequency = float(frequency)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 4:
+        raise ValueError("t and v must be 1-D of equal length, at least 4 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.isfinite(frequency) and np.isfinite(stop)):
+        raise ValueError("non-finite input")
+    if np.any(np.diff(t) < 0.0):
+        raise ValueError("time is not monotonic")
+    if frequency <= 0.0 or int(count) != count or count < 1:
+        raise ValueError("frequency must be positive and count a positive whole number")
+    period = 1.0 / frequency
+    start = stop - count * period
+
+    # Check the span
+    slack = 1e-9 * (stop - start)
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"cycles {start:g}-{stop:g} s outside the data {t[0]:g}-{t[-1]:g} s")
+
+    # Drop repeated time points, keeping the last value
+    keep = np.append(np.diff(t) > 0.0, True)
+    t, v = t[keep], v[keep]
+
+    # Check the sampling density over the span
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(t, stop, side="left")), len(t) - 1)
+    step = np.max(np.diff(t[first:last + 1]))
+    if period / step < MIN_SAMPLES_PER_PERIOD:
+        raise ValueError(f"largest time step {step:g} s gives fewer than {MIN_SAMPLES_PER_PERIOD} "
+                         f"samples per period at {frequency:g} Hz")
+
+    # Resample every cycle on the same uniform grid and take its DFT bin
+    lower = max(first - 3, 0)
+    upper = min(last + 4, len(t))
+    spline = CubicSpline(t[lower:upper], v[lower:upper])
+    per = GRID_SAMPLES_PER_PERIOD
+    grid = start + period * np.arange(count * per) / per
+    samples = spline(grid).reshape(count, per)
+    kernel = np.exp(-2j * np.pi * frequency * grid).reshape(count, per)
+    phasors = 2.0 * (samples * kernel).sum(axis=1) / per
+    return start + period * np.arange(count), phasors
+
+
 def _wrap(angle):
     return (angle + np.pi) % (2.0 * np.pi) - np.pi
 

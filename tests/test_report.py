@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from kaolna.report import emit, emit_many
+from kaolna.report import emit, emit_many, emit_table
 
 
 def test_emit_format(capsys):
@@ -30,3 +30,19 @@ def test_emit_refuses_non_finite(value, capsys):
 def test_emit_many_empty():
     with pytest.raises(ValueError):
         emit_many("step_db", [])
+
+
+def test_emit_table(capsys):
+    emit_table([("step_error_db", 0.5), ("settle_ns", [12.0, 30.5])])
+    assert capsys.readouterr().out == "step_error_db = 0.5\nsettle_ns = 12\nsettle_ns = 30.5\n"
+
+
+@pytest.mark.parametrize("rows", [
+    [("step_error_db", 0.5), ("settle_ns", [12.0, math.nan])],
+    [("step_error_db", math.inf), ("settle_ns", [12.0])],
+    [("step_error_db", 0.5), ("settle_ns", [])],
+])
+def test_emit_table_prints_nothing_for_one_bad_value(rows, capsys):
+    with pytest.raises(ValueError):
+        emit_table(rows)
+    assert capsys.readouterr().out == ""
