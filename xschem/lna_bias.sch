@@ -19,13 +19,27 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Mref_d sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Mref_d sig_type=std_logic lab=yref}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l_Mref_g sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l_Mref_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l_Mref_b sig_type=std_logic lab=vss}
-T {Bench-current diode, long for
-low output conductance} -160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Mnp
+T {Bench-current reference,
+long for low output conductance} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Mrc2
+l=0.5u
+w=128u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Mrc2_d sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l_Mrc2_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 80 30 0 1 {name=l_Mrc2_s sig_type=std_logic lab=yref}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l_Mrc2_b sig_type=std_logic lab=vss}
+T {Self-cascode: holds the reference
+drain where Mnc holds the copy's} 100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=Mnp
 l=4u
 w=32u
 ng=4
@@ -33,25 +47,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Mnp_d sig_type=std_logic lab=vnp}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l_Mnp_g sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 80 30 0 1 {name=l_Mnp_s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l_Mnp_b sig_type=std_logic lab=vss}
-T {1:1 copy into the PMOS diode} 100 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=Rnp
-w=0.5u
-l=5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l_Mnp_d sig_type=std_logic lab=vnp}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l_Mnp_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l_Mnp_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l_Mnp_b sig_type=std_logic lab=vss}
+T {1:1 copy into the PMOS diode} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=Mnc
+l=0.5u
+w=128u
+ng=4
 m=1
+model=sg13_lv_nmos
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l_Rnp_p sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l_Rnp_m sig_type=std_logic lab=vnp}
-T {2.6 kohm drops the copy drain
-to the diode voltage at tt} 360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 0 0 0 {name=Mpd
+C {devices/lab_pin.sym} 600 -30 0 1 {name=l_Mnc_d sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l_Mnc_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 600 30 0 1 {name=l_Mnc_s sig_type=std_logic lab=vnp}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l_Mnc_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mpd
 l=2u
 w=240u
 ng=24
@@ -59,16 +72,29 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 600 30 0 1 {name=l_Mpd_d sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 560 0 0 0 {name=l_Mpd_g sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l_Mpd_s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 0 0 1 {name=l_Mpd_b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l_Mpd_d sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l_Mpd_g sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l_Mpd_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l_Mpd_b sig_type=std_logic lab=vdd}
 T {PMOS diode, 100 uA,
-wide for low Vdsat} 620 -60 0 0 0.2 0.2 {}
+wide for low Vdsat} 880 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=Rpd
+w=0.5u
+l=4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l_Rpd_p sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1100 30 0 1 {name=l_Rpd_m sig_type=std_logic lab=vp}
+T {Drops the diode drain by 0.2 V
+to the copies' drain voltage} 1140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 200 0 0 {name=Mprep
 l=2u
-w=1580u
-ng=158
+w=1530u
+ng=153
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -77,7 +103,7 @@ C {devices/lab_pin.sym} -180 230 0 1 {name=l_Mprep_d sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l_Mprep_g sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l_Mprep_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l_Mprep_b sig_type=std_logic lab=vdd}
-T {6.6x: 0.66 mA into the replica,
+T {6.4x: 0.64 mA into the replica,
 sets M1 near 6 mA at every corner} -160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 200 0 0 {name=Mrc
 l=0.3u
