@@ -1,15 +1,11 @@
 * kaolna bench fixture
+* The pad sources and the bench current come from bench/supplies.spice, or from the startup bench's own ramps.
 
-* supplies, each through its own bond wire
-Vsup vdd_pad 0 {vdd}
+* supplies, each through its own bond wire from its pad
 Lbw1 vdd_pad vdd_bw 1n
 Rbw1 vdd_bw vdd 0.1
-Vdump dump_pad 0 {vdd}
 Lbw2 dump_pad dump_bw 1n
 Rbw2 dump_bw vdd_dump 0.1
-
-* bench bias current, drawn from vdd so supply power counts it
-Ibias vdd ibias 100u
 
 * gain pins through 1 kohm
 Rgc0 pin0 gc0 1k

@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/supplies.spice
 .param code=3
 .param gate0={code>=1 ? vdd : 0} gate1={code>=2 ? vdd : 0} gate2={code>=3 ? vdd : 0}
 

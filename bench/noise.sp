@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/supplies.spice
 
 * 50 ohm source, kept noiseless so the source term is added at 290 K in kaolna.noise
 Vsrc src 0 dc 0 ac 1

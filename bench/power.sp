@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/supplies.spice
 
 * quiet source
 Vsrc src 0 dc 0

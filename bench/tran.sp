@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/supplies.spice
 
 * -40 dBm available at 2140 MHz from 50 ohm
 .param pavail_dbm=-40

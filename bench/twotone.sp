@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/supplies.spice
 
 * two tones 20 MHz apart, each at pavail_dbm available from 50 ohm
 .param pavail_dbm=-30

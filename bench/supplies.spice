@@ -1,0 +1,4 @@
+* kaolna steady supplies: both pads at {vdd}, and the bench bias current drawn from vdd so supply power counts it
+Vsup vdd_pad 0 {vdd}
+Vdump dump_pad 0 {vdd}
+Ibias vdd ibias 100u
