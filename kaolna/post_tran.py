@@ -40,15 +40,12 @@ def main():
     gains, settles = tran.hold_gains(time, wave["v(rfin)"], wave["v(rfout)"], FREQUENCY, HOLD, SCHEDULE,
                                      WINDOW_CYCLES, BAND_DB)
     step, error = tran.step_errors(SCHEDULE, gains)
-    casc = wave["v(xdut.casc)"]
-    lows = []
+    lows = tran.lowest_per_change(time, wave["v(xdut.casc)"], HOLD, len(SCHEDULE))
     for slot, code in enumerate(SCHEDULE):
         line = f"hold {slot}, code {code}: {gains[slot]:.3f} dB"
         if slot:
-            during = (time >= slot * HOLD) & (time <= (slot + 1) * HOLD)
-            lows.append(float(casc[during].min()))
             line += (f", step {step[slot - 1]:.3f} dB, settled in {settles[slot - 1] * 1e9:.2f} ns, "
-                     f"casc down to {lows[-1]:.3f} V")
+                     f"casc down to {lows[slot - 1]:.3f} V")
         print(line, flush=True)
 
     emit_table([

@@ -123,6 +123,21 @@ def pin_codes(time, gc0, gc1, gc2, vdd, hold, edge, schedule):
     return codes
 
 
+def lowest_per_change(time, values, hold, holds):
+    """Lowest value from each pin edge to the end of its hold, for holds 1 to holds - 1."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise ValueError("time and values must match and be finite")
+    lows = []
+    for slot in range(1, holds):
+        during = (time >= slot * hold) & (time <= (slot + 1) * hold)
+        if not during.any():
+            raise ValueError(f"no samples in hold {slot}")
+        lows.append(float(values[during].min()))
+    return lows
+
+
 def compliance(time, vibias, vdd_on_chip, vdd_nominal):
     """Least margin of V(ibias) below vdd - 0.2 V over the run, and when it occurs."""
     time = np.asarray(time, dtype=float)

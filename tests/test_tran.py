@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kaolna.spectrum import cycle_phasors, tone_phasors
-from kaolna.tran import check_schedule, compliance, hold_gains, pin_codes, settling_time, step_errors
+from kaolna.tran import (check_schedule, compliance, hold_gains, lowest_per_change, pin_codes, settling_time,
+                         step_errors)
 
 F = 2.14e9
 HOLD = 120e-9
@@ -203,3 +204,25 @@ def test_compliance_margin():
     # The nominal vdd caps the limit when the chip sits above it
     vdd[:] = 1.3
     assert compliance(t, vibias, vdd, 1.2)[0] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("dips", [(0.12, 0.08), (0.08, 0.12)])
+def test_lowest_casc_per_change(dips):
+    # Two dips of unequal depth in holds 1 and 5, in either order; hold 0 is no change and is left out
+    t = np.linspace(0, 7 * HOLD, 7001)
+    casc = np.full_like(t, 0.32)
+    casc[50] = 0.01
+    casc[(t > HOLD + 3e-9) & (t < HOLD + 4e-9)] = dips[0]
+    casc[(t > 5 * HOLD + 3e-9) & (t < 5 * HOLD + 4e-9)] = dips[1]
+    lows = lowest_per_change(t, casc, HOLD, 7)
+    assert lows == pytest.approx([dips[0], 0.32, 0.32, 0.32, dips[1], 0.32])
+    assert min(lows) == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("peaks", [(1.02, 1.05), (1.05, 1.02)])
+def test_compliance_worst_of_two(peaks):
+    t = np.linspace(0, 1e-6, 1001)
+    vibias = np.full_like(t, 0.7)
+    vibias[200], vibias[800] = peaks
+    margin, when = compliance(t, vibias, np.full_like(t, 1.2), 1.2)
+    assert margin == pytest.approx(-0.05) and when == pytest.approx(0.2e-6 if peaks[0] > peaks[1] else 0.8e-6)
