@@ -327,7 +327,7 @@ T {Follower replica at its density:
 holds x at the rfout level} 100 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=Mbn
 l=0.5u
-w=15.2u
+w=15.6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -337,7 +337,7 @@ C {devices/lab_pin.sym} 340 770 0 1 {name=l_Mbn_d sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l_Mbn_g sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 340 830 0 1 {name=l_Mbn_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l_Mbn_b sig_type=std_logic lab=vss}
-T {Sink reference, 1/13.2 of Msink} 360 740 0 0 0.2 0.2 {}
+T {Sink reference, 1/12.8 of Msink} 360 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 580 800 0 0 {name=R3
 w=0.5u
 l=135u
