@@ -37,7 +37,10 @@ signoff: netlist
 signoff-local: signoff
 	$(PYTHON) -m kaolna.rows build/signoff/kaolna/report.json
 
-layout lvs pex model datasheet iip3-sweep crossings:
+crossings:
+	sh bench/crossings.sh
+
+layout lvs pex model datasheet iip3-sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

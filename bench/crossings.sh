@@ -1,0 +1,47 @@
+#!/bin/sh
+# Crossing corners
+# Writes runs/crossings.md from what signoff sim prints; rerun it after a circuit change.
+set -u
+out=runs/crossings.md
+corners=ff_hot_low,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
+command="signoff sim bench/crossings.toml gain sp noise startup tran --corner $corners --samples 0 -j 4 --out build/crossings"
+mkdir -p runs build
+
+# Run every bench at every crossing
+echo "running: $command"
+$command > build/crossings.log 2>&1
+status=$?
+
+# Judge the binding rows; the stretch rows gate nothing
+misses=$(grep -E "^row " build/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch)," | grep -Ec "missed|not measured")
+rows=$(grep -Ec "^row " build/crossings.log)
+if [ "$status" -eq 0 ] && [ "$rows" -gt 0 ] && [ "$misses" -eq 0 ]; then
+    verdict=pass
+else
+    verdict=fail
+fi
+
+# Record the command, every figure and the verdict
+{
+    echo "# Crossings"
+    echo
+    echo "Written by bench/crossings.sh (make crossings), on the schematic with estimated wire loads, from the command"
+    echo
+    echo "    $command"
+    echo
+    echo "| Corner | Process | vdd | Temperature | Passives |"
+    echo "|---|---|---|---|---|"
+    echo "| ff_hot_low | ff | 1.08 V | 105 °C | typical |"
+    echo "| ss_cold_bcs | ss | 1.08 V | −40 °C | bcs |"
+    echo "| ff_cold_wcs | ff | 1.32 V | −40 °C | wcs |"
+    echo "| tt_wcs | tt | 1.2 V | 27 °C | wcs |"
+    echo "| tt_bcs | tt | 1.2 V | 27 °C | bcs |"
+    echo
+    echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing."
+    echo
+    echo '```'
+    cat build/crossings.log
+    echo '```'
+} > "$out"
+echo "crossings: $verdict, wrote $out"
+[ "$verdict" = pass ]
