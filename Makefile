@@ -5,6 +5,10 @@ CODE ?= 3
 CORNER ?= tt
 CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := lna_input lna_steer
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings clean
 
@@ -24,7 +28,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: netlists, unit tests, then every configuration whole
-check: netlist test
+check: netlist layout test
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -37,7 +41,25 @@ signoff: netlist
 signoff-local: signoff
 	$(PYTHON) -m kaolna.rows build/signoff/kaolna/report.json
 
-layout lvs pex model datasheet iip3-sweep crossings:
+# Drawn cells from their Magic scripts; a script that stops early leaves no .mag
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl layout/lib.tcl layout/extblock.py
+	rm -f $@
+	$(MAGIC) layout/$*.tcl </dev/null
+	test -s $@
+
+# DRC and LVS of the drawn cells
+lvs: netlist layout
+	signoff run signoff/core.toml --only drc,lvs
+
+# Extracted netlists of the drawn cells, in build/extracted
+pex: netlist layout
+	for cell in $(DRAWN); do \
+	    signoff extract -j 1 signoff/core.toml $$cell || exit 1; \
+	done
+
+model datasheet iip3-sweep crossings:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
