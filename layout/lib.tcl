@@ -2,6 +2,14 @@
 
 set layout_dir [file dirname [file normalize [info script]]]
 
+# Distance from a device ring's centre line to the device's bounding box (um)
+set ring_margin 0.46
+
+# Round a coordinate to the 5 nm grid
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
 # Start an empty top cell in the output folder, clearing its old files
 proc start {cell} {
     global env out layout_dir
@@ -97,16 +105,16 @@ proc columns {terminals nf} {
 }
 
 # Place a cell with its origin at (x, y) in um and return its bounding box
-proc place {def name x y {orientation ""}} {
-    getcell $def {*}$orientation child 0 0 parent ${x}um ${y}um
+proc place {def name x y} {
+    getcell $def child 0 0 parent [grid $x]um [grid $y]um
     identify $name
     select cell $name
     return [box values]
 }
 
-# Paint a rectangle given in um
+# Paint a rectangle given in um, on the 5 nm grid
 proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
@@ -135,7 +143,3 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Keep the coordinates on the 5 nm grid
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}

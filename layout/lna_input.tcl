@@ -40,13 +40,14 @@ set ring_x [lindex [dict get $m1 box] 2]
 set ring_y [lindex [dict get $m1 box] 3]
 set dummy_ring_x [lindex [dict get $dummy box] 2]
 set gate_y [lindex [dict get $m1 G] 0 1]
-set casc_bottom [grid [expr {$ring_y + 0.46 + $clearance}]]
+set casc_bottom [grid [expr {$ring_y + $ring_margin + $clearance}]]
 set casc_top [expr {$casc_bottom + $bus_w}]
-set g1_top [grid [expr {-$ring_y - 0.46 - $clearance}]]
+set g1_top [grid [expr {-$ring_y - $ring_margin - $clearance}]]
 set g1_bottom [expr {$g1_top - $g1_w}]
-set src_top [expr {$g1_bottom - 0.6}]
+set src_top [expr {$g1_bottom - $clearance}]
 set src_bottom [expr {$src_top - $bus_w}]
 
+# Half width of a device cell as placed
 proc half_width {def} {
     set box [place $def measure 0 0]
     delete
@@ -101,12 +102,12 @@ foreach {name xc} $centres {
 puts "lna_input: placing Rb, Cex and Cdc"
 set rb_ring_x [lindex [dict get $rb box] 2]
 set rb_end [lindex [dict get $rb R1] 0 1]
-set x_rb [grid [expr {$row_right + 1.0 + $rb_ring_x + 0.46}]]
+set x_rb [grid [expr {$row_right + 1.0 + $rb_ring_x + $ring_margin}]]
 set y_rb [grid [expr {$g1_top + $rb_end + 0.3}]]
 place lna_input_rb rb $x_rb $y_rb
 set cex_half [lindex [dict get $cex box] 2]
 set cdc_half [lindex [dict get $cdc box] 2]
-set x_cex [grid [expr {$x_rb + $rb_ring_x + 0.46 + 1.0 + $cex_half}]]
+set x_cex [grid [expr {$x_rb + $rb_ring_x + $ring_margin + 1.0 + $cex_half}]]
 set y_cex [grid [expr {$src_bottom + $cex_half}]]
 place lna_input_cex cex $x_cex $y_cex
 set x_stack [grid [expr {$x_cex + $cex_half + $cap_gap / 2.0}]]
@@ -123,13 +124,13 @@ set y_g1 [expr {($g1_bottom + $g1_top) / 2.0}]
 rect metal2 $row_left $g1_bottom [expr {$x_stack + 0.41}] $g1_top
 rect metal2 [expr {$x_rb - 0.2}] $g1_bottom [expr {$x_rb + 0.2}] [expr {$y_rb - $rb_end}]
 stack $x_stack $y_g1 2 6
-rect metal6 [expr {$x_cex - 5.0}] [expr {$y_g1 - 1.0}] [expr {$x_cdc - 5.0}] [expr {$y_g1 + 1.0}]
+rect metal6 $x_cex [expr {$y_g1 - 1.0}] $x_cdc [expr {$y_g1 + 1.0}]
 
 # Run src under Cex and tie it to the Cex bottom plate
 set y_src [expr {($src_bottom + $src_top) / 2.0}]
 rect metal3 $row_left $src_bottom $x_cex $src_top
-foreach offset {-8.0 -4.0 0.0} {
-    stack [expr {$x_cex + $offset}] $y_src 3 5
+for {set x $x_cex} {$x > $x_cex - $cex_half + 1.5} {set x [expr {$x - 4.0}]} {
+    stack $x $y_src 3 5
 }
 
 puts "lna_input: ports"

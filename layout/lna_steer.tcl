@@ -7,9 +7,10 @@ set half_finger_w 3.0
 set half_l 0.3
 set half_nf 2
 
-# Order of the half devices along each row, left to right, by leg (f is the
-# fixed leg). The order is mirror-symmetric, so every leg, the 1-unit legs
-# included, has its centroid at the array centre.
+# Order of the half devices along each row, left to right, named by their
+# gate lines (f for the fixed leg, 0 to 2 for the legs of 1, 2 and 4 units).
+# The order is mirror-symmetric, so every leg, the 1-unit legs included, has
+# its centroid at the array centre.
 set order {2 1 2 0 f 2 1 2 2 1 2 f 0 2 1 2}
 
 # Gate lines of each row, nearest the row first
@@ -31,26 +32,23 @@ set half [terminals lna_steer_half]
 set ring_x [lindex [dict get $half box] 2]
 set ring_y [lindex [dict get $half box] 3]
 set gate_y [lindex [dict get $half G] 0 1]
-set half_wide [expr {$ring_x + 0.46}]
-set half_high [expr {$ring_y + 0.46}]
+set half_wide [expr {$ring_x + $ring_margin}]
+set half_high [expr {$ring_y + $ring_margin}]
 set sd_half [expr {$half_finger_w / 2.0 - 0.35}]
 set pitch [expr {[lindex [columns $half $half_nf] 1] - [lindex [columns $half $half_nf] 0]}]
 set bump_x [expr {($half_nf - 1) * $pitch / 2.0 + 0.16}]
 
-# Stack the rows and buses from the bottom
+# Stack the buses, lines and rows from the bottom
 set line_pitch [expr {$line_w + $line_space}]
 set dump_bus_bottom 0.0
 set dump_bus_top $bus_w
-set dump_count [expr {[llength $dump_gates] / 2}]
 set dump_lines {}
-set i 0
+set y [expr {$dump_bus_top + $line_space + $line_w / 2.0 + ([llength $dump_gates] / 2 - 1) * $line_pitch}]
 foreach {leg net} $dump_gates {
-    lappend dump_lines $net [expr {$dump_bus_top + $line_space + $line_w / 2.0 \
-        + ($dump_count - 1 - $i) * $line_pitch}]
-    incr i
+    lappend dump_lines $net $y
+    set y [expr {$y - $line_pitch}]
 }
-set y [expr {$dump_bus_top + $line_space + $line_w / 2.0 + $dump_count * $line_pitch}]
-set y_dump [grid [expr {$y - $line_pitch + $line_w / 2.0 + $clearance + $half_high}]]
+set y_dump [grid [expr {[lindex $dump_lines 1] + $line_w / 2.0 + $clearance + $half_high}]]
 set casc_bottom [grid [expr {$y_dump + $half_high + $clearance}]]
 set casc_top [expr {$casc_bottom + $bus_w}]
 set y_load [grid [expr {$casc_top + $clearance + $half_high}]]
@@ -60,7 +58,7 @@ foreach {leg net} $load_gates {
     lappend load_lines $net $y
     set y [expr {$y + $line_pitch}]
 }
-set load_bus_bottom [grid [expr {$y - $line_pitch + $line_w / 2.0 + $line_space}]]
+set load_bus_bottom [grid [expr {[lindex $load_lines end] + $line_w / 2.0 + $line_space}]]
 set load_bus_top [expr {$load_bus_bottom + $bus_w}]
 
 puts "lna_steer: placing two rows of [llength $order] half devices and their dummies"
@@ -148,7 +146,7 @@ foreach leg $slots xc $centres {
     if {[dict exists $dump_gates $leg]} {
         gate_feed $xc $y_dump [dict get $dump_lines [dict get $dump_gates $leg]]
     } else {
-        # The fixed leg's dump device is always off: its gate is tied to vss
+        # Tie the fixed leg's dump gate, always off, to its ring
         tie_gate $xc $y_dump
     }
 }
