@@ -50,12 +50,26 @@ Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at o
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
+| layout/ | Magic scripts of the drawn cells and the script of their pictures |
 | spice/ | the macro kaolna_lna and the coil model |
 | bench/ | plain ngspice testbenches |
 | kaolna/ | measurement package (numpy, scipy, scikit-rf) |
 | tests/ | pytest cases of the measurement package, inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | design review table and design notes |
+
+## Drawn core
+
+lna_input and lna_steer are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. lna_bias is not drawn yet.
+
+| Cell | Size | DRC | LVS |
+|---|---|---|---|
+| lna_input | 134.2 × 41.2 µm | no violation | match |
+| lna_steer | 59.4 × 23.0 µm | no violation | match |
+
+In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png and doc/lna_steer.png are written by layout/picture.py.
+
+Magic does not write the EXTBlock marker of an rppd, and DRC and LVS refuse the resistor without it. The layout script therefore writes Rb's generated cell as GDS, adds the marker with layout/extblock.py, and reads the cell back read-only, so that Magic passes it on unchanged.
 
 ## Logic
 
