@@ -4,17 +4,17 @@
 set -u
 out=runs/crossings.md
 corners=ff_hot_low,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
-command="signoff sim bench/crossings.toml gain sp noise startup tran --corner $corners --samples 0 -j 4 --out build/crossings"
+command="signoff sim bench/crossings.toml gain sp noise startup tran --corner $corners --samples 0 -j 4 --out build/signoff/crossings"
 mkdir -p runs build
 
 # Run every bench at every crossing
 echo "running: $command"
-$command > build/crossings.log 2>&1
+$command > build/signoff/crossings.log 2>&1
 status=$?
 
 # Judge the binding rows; the stretch rows gate nothing
-misses=$(grep -E "^row " build/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch)," | grep -Ec "missed|not measured")
-rows=$(grep -Ec "^row " build/crossings.log)
+misses=$(grep -E "^row " build/signoff/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch)," | grep -Ec "missed|not measured")
+rows=$(grep -Ec "^row " build/signoff/crossings.log)
 if [ "$status" -eq 0 ] && [ "$rows" -gt 0 ] && [ "$misses" -eq 0 ]; then
     verdict=pass
 else
@@ -40,7 +40,7 @@ fi
     echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing."
     echo
     echo '```'
-    cat build/crossings.log
+    cat build/signoff/crossings.log
     echo '```'
 } > "$out"
 echo "crossings: $verdict, wrote $out"
