@@ -62,3 +62,88 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - CI time
      - Tones at 2120 and 2140 MHz, 50 ns window.
      - twotone bench (10.8 s at tt).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its netlists and on runs of its own benches. The findings and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The bias loop fed its own cascode gates and had a zero-current state at ss_cold.
+     - blocks every row
+     - No loop: the reference, its copies and the replica are fed from the bench current; the cascode gates switch to vq.
+     - startup row at every corner (5.89 mA or more); operating-point check of every bench.
+   * - R12
+     - A level-shifted vcas left M1 in triode at ss_hot.
+     - blocks gain, NF, S11 at ss_hot
+     - Cascode on-level vq; replica drain held at casc by the replica cascode Mrc.
+     - Operating-point check prints casc (0.29 V or more at ss_hot, floor 0.25 V); rows at ss_hot.
+   * - R13
+     - Follower current 2.0 to 3.6 mA over the corners, taken by subtraction.
+     - blocks the check, risks iip3_top
+     - Sink reference held at the rfout level by a follower replica Mbf; follower 320 µm wide; current read from the device.
+     - Operating-point check (2.92 to 3.08 mA nominal); gain samples at every corner.
+   * - R14
+     - A one-finger replica put M1 at 5.36 mA in a tt sample.
+     - blocks gain_step samples
+     - Eight one-finger replica instances and eight M1 instances, because the kit draws length per instance.
+     - gain_step and gain_range with 20 samples at every corner; bias_mirror bench still to come.
+   * - R15
+     - Gate lines charged from vcas pulled the bias down; lines from different depths broke before making.
+     - corrupts the function rows
+     - Lines charged from vq through NAND drivers whose falling edge waits for the other line; both lines at depth two (inverter and pass gate).
+     - tran bench prints settling time and the lowest casc; function rows.
+   * - R16
+     - The tran bench measured inside the recovery and stepped downward only.
+     - wrong function figures
+     - Codes 3, 2, 1, 0, 1, 2, 3 held 120 ns, measured in the settled window.
+     - function_typical and function_corners.
+   * - R17
+     - One 60-finger M1 carried 42 Ω of gate resistance; extraction drops rfmode.
+     - blocks nf_top at ss_hot
+     - M1 as eight rfmode instances of ten fingers, each with its own gate feed.
+     - nf_top at every corner (3.46 dB at ss_hot); the own extracted netlist with rfmode is still to come.
+   * - R18
+     - 0.6 pF gate lines are 124 Ω at 2.14 GHz.
+     - risks gain_step
+     - 8.4 pF on every line, 9 Ω at 2.14 GHz.
+     - gain_step at every corner; steer_step on the drawn array still to come.
+   * - R19
+     - The 5.4 pF decap resonated with the bond wire in the band.
+     - gain depends on the bond wire
+     - 37 pF decap damped by a 5 Ω rsil, resonant at 0.83 GHz.
+     - gain bench at every corner.
+   * - R20
+     - Measurement code accepted rounded band edges, IM3 sign changes, negative Re(Zin) and unknown codes wrongly.
+     - wrong figures
+     - Frequency tolerance, and refusals of each.
+     - tests/test_sparams.py, tests/test_cubic.py, tests/test_steps.py.
+   * - R21
+     - Cascode gates on vdd followed the supply bounce and cost 0.5 dB.
+     - risks gain_top
+     - Gates on vq, a 70 Ω rppd into 88 pF.
+     - gain bench at every corner.
+   * - R22
+     - The replica cascode's drain was the diode node, in triode at ff_cold.
+     - risks M1's current at ff_cold
+     - Level shift R1 with a bleed gated from a divider of vq, so nd follows vdd.
+     - Operating-point check at ff_cold; bias_mirror bench still to come.
+   * - R23
+     - A faster rising edge alone did not make before breaking.
+     - gain glitch, M1 near triode
+     - The falling line waits, through its NAND, for the rising one.
+     - tran bench prints the lowest casc during changes.
+   * - R24
+     - steer_step with ideal gate sources cannot see R18.
+     - drawn array's row misses its main error
+     - Bench drives every gate line through 10 Ω.
+     - steer_step bench still to come (pending).

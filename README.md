@@ -10,27 +10,31 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
        │               │ casc        (fixed leg and legs of 1, 2 and 4 units)
  rfin ── Lg (Q=10) ── rfg ── lna_input (M1, Cdc, Rb) ── src ── Ls (Q=10) ── vss
                                     │ vg
- ibias ── lna_bias ── vg, vbn, vcas
- gc0 gc1 gc2 ── lna_drv ── gl0 gd0 gl1 gd1 gl2 gd2
+ ibias ── lna_bias ── vg, vbn        (replica bias, no loop)
+ gc0 gc1 gc2 ── lna_drv ── gl0 gd0 gl1 gd1 gl2 gd2, vq (quiet copy of vdd)
 ```
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, at tt (1.2 V, 27 °C), from `signoff sim signoff/kaolna.toml BENCH --corner tt --samples 0` on the first cut. The other corners and the mismatch samples give no figure yet, because the operating-point check refuses the first-cut bias there. signoff/pending lists every open row with its reason.
+Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from one whole `signoff run signoff/kaolna.toml` on the schematic with estimated wire loads (commit "Sink reference centred; corner rows met on the schematic", before the sink reference was moved by 2%, which the follower rows below were run after). The drawn lna_input and lna_steer are not yet put back into these benches, so no row is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
 
-| Row | Limit | Figure at tt | Source | Run |
+| Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 18.74 to 18.82 dB | schematic | gain bench, tt |
-| gain_step | 6 dB ± 1.5 dB | 5.55 to 5.89 dB | schematic | gain bench, tt, no samples |
-| gain_range | 16 to 20 dB | 17.04 to 17.25 dB | schematic | gain bench, tt, no samples |
-| s11 | at most −10 dB | −17.7 dB or better | schematic | sp bench, tt |
-| s11_spread (stretch) | at most 1 dB | 0.59 to 1.42 dB, missed | schematic | sp bench, tt |
-| stability | μ at least 1 | 1.905 | schematic | sp bench, tt |
-| nf_top | at most 4.5 dB | 3.87 to 3.93 dB | schematic | noise bench, tt |
-| nf_top_stretch | at most 3 dB | 3.93 dB, missed | schematic | noise bench, tt |
-| power | at most 14 mW | 11.09 mW | schematic | power bench, tt |
-| function_typical | at most 1.5 dB | 0.42 dB | schematic | tran bench, tt |
-| IIP3, transistors | no row | −5.6 dBm | schematic | twotone bench, tt |
+| gain_top | at least 16 dB | 17.52 dB | ss_hot | schematic |
+| gain_step | 4.5 to 7.5 dB | 5.71 to 6.58 dB | ss_cold, ff_cold samples | schematic |
+| gain_range | 16 to 20 dB | 17.46 to 18.31 dB | ss_cold, ff_cold samples | schematic |
+| s11 | at most −10 dB | −15.07 dB | ss_hot | schematic |
+| s11_spread (stretch) | at most 1 dB | 3.68 dB, missed | tt | schematic |
+| stability | μ at least 1 | 1.539 | ss_hot | schematic |
+| nf_top | at most 4.5 dB | 3.46 dB | ss_hot | schematic |
+| nf_top_stretch | at most 3 dB | 3.46 dB, missed | ss_hot | schematic |
+| power | at most 14 mW | 12.37 mW | tt | schematic |
+| startup | at least 5 mA | 5.89 mA | ss_cold | schematic |
+| function_typical | at most 1.5 dB | 0.26 dB | tt | schematic |
+| function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
+| iip3_top, model_gain | | not built | | model |
+
+The gain_step and gain_range figures are from `signoff sim signoff/kaolna.toml gain --corner C` with 20 samples at ss_cold, ff_cold and tt after the sink reference was centred. The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt).
 
 ## Setup and test
 
@@ -43,7 +47,7 @@ make check
 
 `make check` netlists the leaves with xschem, runs the unit tests of the measurement package, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner) and `make signoff-local` (every corner and code, each row with its source).
+Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner), `make signoff-local` (every corner and code, each row with its source), `make layout lvs pex` (the drawn core) and `make crossings` (every short bench at the corners that the sign-off corners leave out, recorded in runs/crossings.md). `make model`, `make datasheet` and `make iip3-sweep` are not built yet.
 
 ## Layout of the project
 
