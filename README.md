@@ -38,10 +38,10 @@ The gain_step and gain_range figures are from `signoff sim signoff/kaolna.toml g
 
 ## Setup and test
 
-You need ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
+You need ngspice, xschem, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
 
 ```
-python3 -m pip install numpy scipy scikit-rf pytest
+python3 -m pip install numpy scipy scikit-rf pytest klayout
 make check
 ```
 
