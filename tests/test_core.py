@@ -5,10 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kaolna import post_input
 from kaolna.core import (BAND_HZ, check_band, line_faults, m1_faults, mirror_error_pct, read_point, s11_db,
                          tank_steps_db)
 
 CASES = Path(__file__).parent / "cases"
+MACRO = CASES / "macro_coils.spice"
 STEP_8421 = 20 * np.log10(2)
 
 
@@ -157,3 +159,40 @@ def test_mirror_error(current, want):
 def test_mirror_error_refused(current):
     with pytest.raises(ValueError):
         mirror_error_pct(current)
+
+
+# Post scripts on recorded runs
+
+@pytest.fixture
+def run_in(monkeypatch):
+    def setup(folder, vdd=1.2):
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+        monkeypatch.setattr("kaolna.opcheck.MACRO", MACRO)
+    return setup
+
+
+def figures(out):
+    return [line for line in out.splitlines() if " = " in line]
+
+
+def test_post_input(run_in, capsys):
+    run_in(CASES / "input_tt")
+    post_input.main()
+    lines = figures(capsys.readouterr().out)
+    values = [float(line.split("=")[1]) for line in lines]
+    assert all(line.startswith("s11_db = ") for line in lines) and len(values) == 7, lines
+    assert values[0] == pytest.approx(-25.7047, abs=1e-3) and values[4] == pytest.approx(-30.0996, abs=1e-3)
+
+
+@pytest.mark.parametrize("folder, error", [
+    ("input_m1_off", SystemExit), ("input_no_s11", FileNotFoundError), ("input_garbled_s11", ValueError),
+    ("input_off_band", ValueError),
+])
+def test_post_input_refuses(run_in, capsys, folder, error):
+    run_in(CASES / folder)
+    with pytest.raises(error) as stop:
+        post_input.main()
+    if error is SystemExit:
+        assert stop.value.code not in (None, 0)
+    assert figures(capsys.readouterr().out) == []
