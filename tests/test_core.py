@@ -1,11 +1,12 @@
 """Drawn-core bench tests."""
 
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kaolna import post_input
+from kaolna import post_input, post_steer_step
 from kaolna.core import (BAND_HZ, check_band, line_faults, m1_faults, mirror_error_pct, read_point, s11_db,
                          tank_steps_db)
 
@@ -195,4 +196,32 @@ def test_post_input_refuses(run_in, capsys, folder, error):
         post_input.main()
     if error is SystemExit:
         assert stop.value.code not in (None, 0)
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_post_steer_step(run_in, capsys):
+    run_in(CASES / "steer_tt")
+    post_steer_step.main()
+    lines = figures(capsys.readouterr().out)
+    values = np.array([float(line.split("=")[1]) for line in lines])
+    assert all(line.startswith("step_db = ") for line in lines) and len(values) == 21, lines
+    assert values[0] == pytest.approx(6.4271, abs=1e-3) and values[7] == pytest.approx(5.8281, abs=1e-3)
+    assert np.all((values > 5.8) & (values < 6.45))
+
+
+@pytest.mark.parametrize("missing", ["op_c1.txt", "tank_c0.txt"])
+def test_post_steer_step_missing_file(run_in, capsys, tmp_path, missing):
+    shutil.copytree(CASES / "steer_tt", tmp_path / "run")
+    (tmp_path / "run" / missing).unlink()
+    run_in(tmp_path / "run")
+    with pytest.raises(FileNotFoundError):
+        post_steer_step.main()
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_post_steer_step_wrong_supply(run_in, capsys):
+    # The gate lines sit at 1.2 V, so a run said to be at 1.08 V fails the line check
+    run_in(CASES / "steer_tt", vdd=1.08)
+    with pytest.raises(SystemExit):
+        post_steer_step.main()
     assert figures(capsys.readouterr().out) == []
