@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kaolna import post_input, post_steer_step
+from kaolna import post_bias_mirror, post_input, post_steer_step
 from kaolna.core import (BAND_HZ, check_band, line_faults, m1_faults, mirror_error_pct, read_point, s11_db,
                          tank_steps_db)
 
@@ -224,4 +224,27 @@ def test_post_steer_step_wrong_supply(run_in, capsys):
     run_in(CASES / "steer_tt", vdd=1.08)
     with pytest.raises(SystemExit):
         post_steer_step.main()
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_post_bias_mirror(run_in, capsys):
+    run_in(CASES / "bias_tt")
+    post_bias_mirror.main()
+    lines = figures(capsys.readouterr().out)
+    assert lines[0] == "mirror_error_pct = 2.09807", lines
+    assert lines[1] == "i_m1_ma = 6.12588" and lines[2].startswith("casc_v = 0.46"), lines
+
+
+def test_post_bias_mirror_compliance(run_in, capsys):
+    run_in(CASES / "bias_compliance")
+    with pytest.raises(SystemExit) as stop:
+        post_bias_mirror.main()
+    assert "ibias pin 1.050 V" in str(stop.value.code)
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_post_bias_mirror_missing_record(run_in, capsys, tmp_path):
+    run_in(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        post_bias_mirror.main()
     assert figures(capsys.readouterr().out) == []

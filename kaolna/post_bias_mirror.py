@@ -1,0 +1,30 @@
+"""Bias mirror bench figures."""
+
+import os
+import sys
+
+from kaolna import core, opcheck
+from kaolna.report import emit_table
+
+
+def main():
+    folder = opcheck.run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    point = core.read_point(folder / "op.txt", ["v(ibias)", "v(vg)", "v(vbn)", "v(casc)", "i_m1"])
+    print(f"op: M1 copy {point['i_m1'] * 1e3:.4f} mA, casc {point['v(casc)']:.3f} V, vg {point['v(vg)']:.4f} V, "
+          f"vbn {point['v(vbn)']:.4f} V, ibias pin {point['v(ibias)']:.3f} V", flush=True)
+
+    # The ideal bench current could hold ibias where a real source cannot
+    if not point["v(ibias)"] <= vdd - opcheck.IBIAS_COMPLIANCE:
+        sys.exit(f"operating point check failed: ibias pin {point['v(ibias)']:.3f} V is above "
+                 f"vdd - {opcheck.IBIAS_COMPLIANCE} V")
+
+    emit_table([
+        ("mirror_error_pct", core.mirror_error_pct(point["i_m1"])),
+        ("i_m1_ma", point["i_m1"] * 1e3),
+        ("casc_v", point["v(casc)"]),
+    ])
+
+
+if __name__ == "__main__":
+    main()
