@@ -16,25 +16,25 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from one whole `signoff run signoff/kaolna.toml` on the schematic with estimated wire loads (commit "Sink reference centred; corner rows met on the schematic", before the sink reference was moved by 2%, which the follower rows below were run after). The drawn lna_input and lna_steer are not yet put back into these benches, so no row is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
+Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that CI ran on a clean clone of commit "Review table gains R11 to R24; README results at every corner" (the circuit of this landing), on the schematic with estimated wire loads. The drawn lna_input and lna_steer are not yet put back into these benches, so no row of this table is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | gain_top | at least 16 dB | 17.52 dB | ss_hot | schematic |
-| gain_step | 4.5 to 7.5 dB | 5.71 to 6.58 dB | ss_cold, ff_cold samples | schematic |
-| gain_range | 16 to 20 dB | 17.46 to 18.31 dB | ss_cold, ff_cold samples | schematic |
+| gain_step | 4.5 to 7.5 dB | 5.69 to 6.58 dB | ff_cold sample 14 | schematic |
+| gain_range | 16 to 20 dB | 17.30 to 18.31 dB | ss_hot sample 17 | schematic |
 | s11 | at most −10 dB | −15.07 dB | ss_hot | schematic |
-| s11_spread (stretch) | at most 1 dB | 3.68 dB, missed | tt | schematic |
-| stability | μ at least 1 | 1.539 | ss_hot | schematic |
+| s11_spread (stretch) | at most 1 dB | 3.69 dB, missed | tt | schematic |
+| stability | μ at least 1 | 1.537 | ss_hot | schematic |
 | nf_top | at most 4.5 dB | 3.46 dB | ss_hot | schematic |
 | nf_top_stretch | at most 3 dB | 3.46 dB, missed | ss_hot | schematic |
-| power | at most 14 mW | 12.37 mW | tt | schematic |
+| power | at most 14 mW | 12.27 mW | tt | schematic |
 | startup | at least 5 mA | 5.89 mA | ss_cold | schematic |
 | function_typical | at most 1.5 dB | 0.26 dB | tt | schematic |
 | function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
 | iip3_top, model_gain | | not built | | model |
 
-The gain_step and gain_range figures are from `signoff sim signoff/kaolna.toml gain --corner C` with 20 samples at ss_cold, ff_cold and tt after the sink reference was centred. The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt).
+The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from the same CI run of signoff/core.toml on the extracted layouts, are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples; bias_mirror is met on the schematic (6.9% worst) and waits for lna_bias to be drawn.
 
 ## Setup and test
 
