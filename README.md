@@ -34,7 +34,7 @@ Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, 
 | function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
 | iip3_top, model_gain | | not built | | model |
 
-The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from the same CI run of signoff/core.toml on the extracted layouts, are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples; bias_mirror is met on the schematic (6.9% worst) and waits for lna_bias to be drawn.
+The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from `signoff run signoff/core.toml` on the extracted layouts at commit "Core benches in signoff/core.toml", are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples; bias_mirror is met on the schematic (6.9% worst) and waits for lna_bias to be drawn.
 
 ## Setup and test
 
