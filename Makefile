@@ -27,8 +27,8 @@ sim: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI runs: netlists, unit tests, then every configuration whole
-check: netlist layout test
+# Everything CI runs: netlists, layouts and extraction, unit tests, then every configuration whole
+check: netlist layout pex test
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -53,11 +53,17 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl layout/extblock.py
 lvs: netlist layout
 	signoff run signoff/core.toml --only drc,lvs
 
-# Extracted netlists of the drawn cells, in build/extracted
-pex: netlist layout
-	for cell in $(DRAWN); do \
-	    signoff extract -j 1 signoff/core.toml $$cell || exit 1; \
-	done
+# Extracted netlists of the drawn cells, and lna_input's with its RF transistors back
+pex: netlist layout $(DRAWN:%=build/extracted/%.spice) build/rf/lna_input.spice
+
+build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice signoff/core.toml
+	signoff extract -j 1 signoff/core.toml $*
+	test -s $@
+
+# Magic writes M1 finger by finger, which drops nine tenths of its RF gate resistance
+build/rf/lna_input.spice: build/extracted/lna_input.spice build/xschem/lna_input.spice layout/rfmode.py
+	mkdir -p build/rf
+	$(PYTHON) layout/rfmode.py build/xschem/lna_input.spice build/extracted/lna_input.spice $@
 
 crossings:
 	sh bench/crossings.sh

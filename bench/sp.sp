@@ -3,14 +3,17 @@
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/supplies.spice
-.param code=3 cblock=10n
+.param code=3 cblock=10n probe=0
 .param gate0={code>=1 ? vdd : 0} gate1={code>=2 ? vdd : 0} gate2={code>=3 ? vdd : 0}
 .csparam Rbase=50
 
 * ports
-Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport1 rfin 0 dc 0 ac {1-probe} portnum 1 z0 50
 Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Cblock p2 rfout {cblock}
+
+* 1 A into casc for its impedance; a negative real part there can oscillate with the bond wires
+Iprobe 0 xdut.casc dc 0 ac {probe}
 
 * static code pins
 Vgc0 pin0 0 {gate0}
@@ -40,6 +43,14 @@ foreach code 3 2 1 0
   reset
   sp lin 7 2.11G 2.17G
   wrdata s11_c{$code}.txt s_1_1
+
+  * casc impedance up to 40 GHz, rfin port quiet
+  alterparam probe=1
+  reset
+  ac dec 100 1G 40G
+  let z_casc_re = real(v(xdut.casc))
+  wrdata casc_c{$code}.txt z_casc_re
+  alterparam probe=0
 end
 .endc
 .end

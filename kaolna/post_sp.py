@@ -15,6 +15,15 @@ def main():
     for code in steps.CODES:
         follower.append(opcheck.require(folder / f"op_c{code}.txt")["i_follower"])
 
+    # Refuse a circuit whose casc shows negative resistance in any code
+    for code in steps.CODES:
+        table = read_wrdata(folder / f"casc_c{code}.txt")
+        try:
+            ohm, frequency = sparams.least_resistance(table["frequency"], table["z_casc_re"], "casc")
+        except ValueError as error:
+            raise SystemExit(f"code {code}: {error}") from None
+        print(f"code {code}: casc real part down to {ohm:.2f} ohm at {frequency / 1e9:.2f} GHz", flush=True)
+
     # Match in every code, mixer load alone
     s11 = {}
     for code in steps.CODES:

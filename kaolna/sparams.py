@@ -136,3 +136,16 @@ def mu_min(net2p, fmin=None, fmax=None):
         raise ValueError("non-finite mu")
     index = int(np.argmin(mu))
     return float(mu[index]), float(f[keep][index])
+
+
+def least_resistance(frequency, real_ohm, node):
+    """Least real part of a node impedance and its frequency; refuses a negative one."""
+    frequency = np.asarray(frequency, dtype=float)
+    real_ohm = np.asarray(real_ohm, dtype=float)
+    if frequency.shape != real_ohm.shape or frequency.size == 0 or not np.all(np.isfinite(real_ohm)):
+        raise ValueError(f"{node}: impedance must be non-empty, finite and match its frequencies")
+    least = int(np.argmin(real_ohm))
+    if real_ohm[least] < 0:
+        raise ValueError(f"{node} shows {real_ohm[least]:.1f} ohm at {frequency[least] / 1e9:.2f} GHz, "
+                         "so the amplifier can oscillate")
+    return float(real_ohm[least]), float(frequency[least])

@@ -10,7 +10,7 @@ XLd vdd out coil l=3.7n
 Xinput rfg src casc vg vss lna_input
 Xsteer casc out vdd_dump vq gl0 gd0 gl1 gd1 gl2 gd2 vss lna_steer
 Xdrv gc0 gc1 gc2 gl0 gd0 gl1 gd1 gl2 gd2 vq vdd vss lna_drv
-Xload out vdd vss lna_load
+Xload out vdd vdd_dump vss lna_load
 Xbias ibias vg vq vbn vdd vss lna_bias
 Xbuf out rfout vbn vdd vss lna_buf
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 import skrf
 
-from kaolna.sparams import load_touchstone, mu_from_s, mu_min, s11_db, s11_spread_db
+from kaolna.sparams import least_resistance, load_touchstone, mu_from_s, mu_min, s11_db, s11_spread_db
+from kaolna.wrdata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -155,3 +156,16 @@ def test_spread_refuses_unknown_code(code):
     table = {0: np.array([-10.0]), 1: np.array([-14.0]), code: np.array([-30.0])}
     with pytest.raises(ValueError, match="unknown gain code"):
         s11_spread_db(table)
+
+
+def test_casc_resistance_stable():
+    table = read_wrdata(CASES / "casc_stable.txt")
+    ohm, frequency = least_resistance(table["frequency"], table["z_casc_re"], "casc")
+    assert ohm > 0, f"least real part {ohm} ohm at {frequency} Hz"
+
+
+def test_casc_resistance_refuses_negative():
+    # An extracted steering array with nothing on vdd_dump but its bond wire, code 0
+    table = read_wrdata(CASES / "casc_oscillating.txt")
+    with pytest.raises(ValueError, match="oscillate"):
+        least_resistance(table["frequency"], table["z_casc_re"], "casc")

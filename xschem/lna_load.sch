@@ -7,7 +7,8 @@ E {}
 T {Tank load and supply decoupling} -600 -200 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=out}
 C {devices/iopin.sym} -600 30 0 0 {name=p2 lab=vdd}
-C {devices/iopin.sym} -600 60 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -600 60 0 0 {name=p3 lab=vdd_dump}
+C {devices/iopin.sym} -600 90 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ct
 model=cap_cmim
 w=28.5u
@@ -89,3 +90,35 @@ m=1
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l_Rdec_p sig_type=std_logic lab=dmp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l_Rdec_m sig_type=std_logic lab=vss}
 T {5 ohm damps that resonance} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=Cdump1
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -30 0 1 {name=l_Cdump1_p sig_type=std_logic lab=vdd_dump}
+C {devices/lab_pin.sym} 1880 30 0 1 {name=l_Cdump1_m sig_type=std_logic lab=ddmp}
+T {15 pF holds the dump drains at AC ground
+above the bond-wire resonance (1.3 GHz)} 1920 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2140 0 0 0 {name=Cdump2
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2140 -30 0 1 {name=l_Cdump2_p sig_type=std_logic lab=vdd_dump}
+C {devices/lab_pin.sym} 2140 30 0 1 {name=l_Cdump2_m sig_type=std_logic lab=ddmp}
+C {sg13g2_pr/rsil.sym} 2400 0 0 0 {name=Rdump
+w=3u
+l=1u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l_Rdump_p sig_type=std_logic lab=ddmp}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=l_Rdump_m sig_type=std_logic lab=vss}
+T {damps it} 2440 -60 0 0 0.2 0.2 {}
