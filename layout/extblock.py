@@ -12,6 +12,7 @@ GATPOLY = (5, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 ENCLOSURE_UM = 0.18
+SPACE_UM = 0.31
 
 
 def main(source, target, cell_name):
@@ -26,6 +27,9 @@ def main(source, target, cell_name):
     if poly.is_empty():
         sys.exit(f"extblock: no resistor poly in {source}")
     marker = poly.merged().sized(round(ENCLOSURE_UM / layout.dbu))
+    # Fill the gaps between the markers of neighbouring bars (EXTB.b)
+    close = round(SPACE_UM / 2 / layout.dbu)
+    marker = marker.sized(close).sized(-close)
     top.shapes(layout.layer(*EXTBLOCK)).insert(marker)
     top.name = cell_name
     layout.write(target)

@@ -1,0 +1,462 @@
+# lna_bias layout
+
+source [file join [file dirname [info script]] lib.tcl]
+
+# Line widths and spacing (um)
+set line_w 0.4
+set line_pitch 0.8
+set bus_w 1.2
+set clearance 0.3
+set gap 1.0
+set cap_drop 1.6
+
+# PMOS array of three-finger units, d for Mpd, p for Mprep and b for Mpbn.
+# Row k is row 4 - k reversed, so all three copies have their centroid at the
+# array centre.
+set pmos_rows {
+    {p b p p p d p p b p p p b p p}
+    {p p d p b p p b p p d p b p p}
+    {p b p d p b p p p b p d p b p}
+    {p p b p d p p b p p b p d p p}
+    {p p b p p p b p p d p p p b p}
+}
+set pmos_drain {d vpd p nd b nb}
+
+# NMOS row, left to right: instance, cell, drain, gate, source. The replica
+# row has a dummy at both ends, like the M1 row of lna_input.
+set nmos_row {
+    mrc2 casc ibias ibias yref
+    mref ref yref ibias vss
+    mnp ref vnp ibias vss
+    mnc casc vp ibias vnp
+    mrc rc nd vq nr
+    dummy_left dummy - - -
+    mrep_a rep nr vg vss
+    mrep_b rep nr vg vss
+    mrep_c rep nr vg vss
+    mrep_d rep nr vg vss
+    mrep_e rep nr vg vss
+    mrep_f rep nr vg vss
+    mrep_g rep nr vg vss
+    mrep_h rep nr vg vss
+    dummy_right dummy - - -
+    mbf bf nb vq x
+    mbn bn x vbn vss
+    mbl bleed vg vbl vss
+    mbl2 bleed vbn vbl vss
+}
+set local_nets {yref vnp nr x}
+
+# Resistors as series bars of equal length: name, bars, bar length, end nets
+set resistors {
+    rpd 1 4 vpd vp
+    r1 2 29 nd vg
+    rd1 4 42.5 vq vbl
+    rd2 4 57.5 vbl vss
+    r3 4 33.75 nb vbn
+}
+
+# Tracks of the channel above the NMOS row and below it, nearest the row
+# first, and the spines on the left that join the channels and the PMOS rows
+set top_nets {local vss ibias vp nd vg nb vbn vq vbl vpd}
+set gate_nets {ibias vq vg vbn vbl}
+set spine_nets {vss vdd ibias vq vg vbn vbl vp vpd nd nb}
+set port_nets {ibias vg vq vbn vdd vss}
+
+start lna_bias
+
+puts "lna_bias: making devices"
+set fet [list guard 1 topc 1 botc 1]
+set info [dict create]
+
+# Gate straps: kit joins the gates with the generator's metal2 strap, bar
+# leaves that strap out and joins them with a bar drawn here, own also puts
+# in the via1. The kit's strap passes 0.15 um from the column ends from
+# L = 0.5 um up, and on the one-finger L = 4 um cell so do its via bumps (M2.b).
+foreach {def type w l nf strap} {
+    pmos sg13_lv_pmos 10 2 3 bar
+    ref sg13_lv_nmos 8 4 4 bar
+    casc sg13_lv_nmos 32 0.5 4 bar
+    rc sg13_lv_nmos 2.4 0.3 4 kit
+    rep sg13_lv_nmos 2 0.13 1 kit
+    dummy sg13_lv_nmos 2 0.13 2 kit
+    bf sg13_lv_nmos 6.65 0.13 2 kit
+    bn sg13_lv_nmos 3.9 0.5 4 bar
+    bleed sg13_lv_nmos 0.5 4 1 own
+} {
+    device lna_bias_$def $type w $w l $l nf $nf conn_gates [expr {$strap eq "kit"}] \
+        viagate [expr {$strap eq "own" ? 0 : 100}] {*}$fet
+    dict set info $def [dict create terms [terminals lna_bias_$def] nf $nf w $w strap $strap]
+}
+foreach {name bars length first last} $resistors {
+    dict set info $name [dict create terms [marked_resistor lna_bias_$name rppd \
+        w 0.5 l $length nx $bars bar 0]]
+}
+foreach {def side} {cnd 70 cff 30 cvbn 30 cvbl 20} {
+    device lna_bias_$def cap_cmim w $side l $side wmax $side lmax $side
+    dict set info $def [dict create terms [terminals lna_bias_$def]]
+}
+
+# Half sizes of a cell to its outer edge, and its ring or plate half sizes
+proc ring {def} {
+    global info
+    return [lrange [dict get $info $def terms box] 2 3]
+}
+proc half {def} {
+    global ring_margin
+    lassign [ring $def] x y
+    return [list [expr {$x + $ring_margin}] [expr {$y + $ring_margin}]]
+}
+
+# Source and drain columns of a MOS cell about its centre, drains first
+proc column_offsets {def} {
+    global info
+    set terms [dict get $info $def terms]
+    if {[dict exists $terms D0]} {
+        return [columns $terms [dict get $info $def nf]]
+    }
+    return [list [lindex [dict get $terms D] 0 0] [lindex [dict get $terms S] 0 0]]
+}
+
+# Gate contacts of a MOS cell, labelled G when the generator joins them
+proc gate_list {def} {
+    global info
+    set terms [dict get $info $def terms]
+    if {[dict exists $terms G]} {
+        return [dict get $terms G]
+    }
+    set gates {}
+    for {set i 0} {[dict exists $terms G$i]} {incr i} {
+        lappend gates {*}[dict get $terms G$i]
+    }
+    return $gates
+}
+
+# Record how far a channel track or a spine has to run
+set tracks [dict create]
+set reach [dict create]
+proc reach {key value} {
+    global reach
+    if {[dict exists $reach $key]} {
+        lassign [dict get $reach $key] low high
+        dict set reach $key [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        dict set reach $key [list $value $value]
+    }
+}
+
+# Metal3 riser from a column's via2 strip to a track, with its via3
+proc riser {x yc sd_half key} {
+    global tracks
+    set y [dict get $tracks $key]
+    set sign [expr {$y > $yc ? 1 : -1}]
+    rect metal3 [expr {$x - 0.1}] [expr {$yc - $sign * ($sd_half + 0.05)}] \
+        [expr {$x + 0.1}] [expr {$y + $sign * 0.2}]
+    via via3 $x $y
+    reach $key $x
+}
+
+# Via2 strips on every column and a riser from each to its net's track
+proc wire_columns {def xc yc drain_key source_key} {
+    global info
+    set sd_half [expr {max([dict get $info $def w] / 2.0 - 0.35, 0.1)}]
+    set i 0
+    foreach offset [column_offsets $def] {
+        set x [expr {$xc + $offset}]
+        via via2 $x $yc 0.2 [expr {2 * $sd_half}]
+        if {[dict get $info $def w] < 1} {
+            # Widen a short column outwards to the metal2 minimum area
+            set out [expr {$offset < 0 ? -1 : 1}]
+            rect metal2 [expr {$x - $out * 0.1}] [expr {$yc - 0.22}] [expr {$x + $out * 0.4}] [expr {$yc + 0.22}]
+        }
+        riser $x $yc $sd_half [expr {$i % 2 == 0 ? $drain_key : $source_key}]
+        incr i
+    }
+}
+
+# Gate feed on metal2 from the lower strap to a track below the row. Both
+# straps get a metal2 bar along their outer side, which joins the gates and
+# gives a one-finger strap its minimum area.
+proc gate_feed {def xc yc key} {
+    global info tracks
+    set gates [gate_list $def]
+    set gate_y [lindex $gates 0 1]
+    set bump_x [expr {([lindex $gates end 0] - [lindex $gates 0 0]) / 2.0 + 0.16}]
+    foreach sign {1 -1} {
+        if {[dict get $info $def strap] eq "own"} {
+            foreach gate $gates {
+                set x [expr {$xc + [lindex $gate 0]}]
+                set y [expr {$yc + $sign * $gate_y}]
+                rect metal1 [expr {$x - 0.2}] [expr {$y - 0.105}] [expr {$x + 0.2}] [expr {$y + 0.105}]
+                via via1 $x $y
+                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+            }
+        }
+        set y1 [expr {$yc + $sign * ($gate_y + 0.05)}]
+        set y2 [expr {$yc + $sign * ($gate_y + 0.45)}]
+        rect metal2 [expr {$xc - $bump_x}] [expr {min($y1, $y2)}] [expr {$xc + $bump_x}] [expr {max($y1, $y2)}]
+    }
+    set strap [expr {$yc - $gate_y - 0.05}]
+    set y [dict get $tracks $key]
+    rect metal2 [expr {$xc - 0.1}] [expr {$y - 0.15}] [expr {$xc + 0.1}] $strap
+    rect metal3 [expr {$xc - 0.1}] [expr {$y - 0.36}] [expr {$xc + 0.1}] [expr {$y + 0.36}]
+    via via2 $xc $y
+    via via3 $xc $y
+    reach $key $xc
+}
+
+# Stack from a metal2 pad up to metal5 and run metal5 to a track, sideways
+# first by dx
+proc drop {x y key {dx 0}} {
+    global tracks
+    set ty [dict get $tracks $key]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via4 $x $y
+    set xd [expr {$x + $dx}]
+    rect metal5 [expr {min($x, $xd) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $xd) + 0.2}] [expr {$y + 0.2}]
+    rect metal5 [expr {$xd - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$xd + 0.2}] [expr {max($y, $ty) + 0.2}]
+    via via4 $xd $ty
+    reach $key $xd
+}
+
+# Spine x positions and the bottom row of tracks
+set spine_x [dict create]
+set x 0.2
+foreach net $spine_nets {
+    dict set spine_x $net $x
+    set x [expr {$x + $line_pitch}]
+}
+set row_left [expr {$x + $gap}]
+set y 0.2
+foreach net [lreverse $gate_nets] {
+    dict set tracks "gate $net" $y
+    set y [expr {$y + $line_pitch}]
+}
+set row_bottom [expr {$y - $line_pitch + $line_w / 2.0 + $clearance}]
+
+puts "lna_bias: placing the NMOS row"
+set row_high 0.0
+foreach {name def drain gate source} $nmos_row {
+    set row_high [expr {max($row_high, 2 * [lindex [half $def] 1])}]
+}
+set row_top [expr {$row_bottom + $row_high - $ring_margin}]
+set y [expr {$row_top + $ring_margin + $clearance + $line_w / 2.0}]
+foreach net $top_nets {
+    dict set tracks "top $net" $y
+    set y [expr {$y + $line_pitch}]
+}
+set channel_bottom [expr {$row_top + $ring_margin + $clearance}]
+set channel_top [expr {$y - $line_pitch + $line_w / 2.0}]
+foreach net $local_nets {
+    dict set tracks "top $net" [dict get $tracks "top local"]
+}
+
+set x $row_left
+foreach {name def drain gate source} $nmos_row {
+    lassign [half $def] half_x
+    lassign [ring $def] ring_x ring_y
+    set xc [grid [expr {$x + $half_x}]]
+    set yc [expr {$row_top - $ring_y}]
+    place lna_bias_$def $name $xc $yc
+    set x [expr {$xc + $half_x}]
+    if {$def eq "dummy"} {
+        # Tie every dummy terminal to its ring
+        rect metal1 [expr {$xc - $ring_x}] [expr {$yc - $ring_y}] \
+            [expr {$xc + $ring_x}] [expr {$yc + $ring_y}]
+        continue
+    }
+    wire_columns $def $xc $yc "top $drain" "top $source"
+    gate_feed $def $xc $yc "gate $gate"
+}
+set row_right $x
+
+# Join the NMOS rings along their top side and tie them to vss
+rect metal1 [dict get $spine_x vss] [expr {$row_top - 0.08}] $row_right [expr {$row_top + 0.08}]
+set ties [list [list vss $row_top]]
+
+puts "lna_bias: placing Cvbn and Cvbl beside the NMOS row"
+
+# Place a MIM cap and run its plates to their tracks in the channel on the
+# given side: the bottom plate by a metal5 tab, the top plate by a TopMetal1
+# strip to a stack and a metal5 line
+proc cap {def name xc yc top_net bottom_net side stack_dx tab_dx} {
+    global tracks cap_drop
+    place lna_bias_$def $name $xc $yc
+    lassign [half_plate $def] plate
+    set edge [expr {$yc + $side * $plate}]
+    set tab [expr {$xc + $tab_dx}]
+    set ty [dict get $tracks "top $bottom_net"]
+    rect metal5 [expr {$tab - 0.3}] [expr {min($edge, $ty - 0.2)}] [expr {$tab + 0.3}] [expr {max($edge, $ty + 0.2)}]
+    via via4 $tab $ty
+    reach "top $bottom_net" $tab
+    set xs [expr {$xc + $stack_dx}]
+    set ys [expr {$edge + $side * $cap_drop}]
+    stack $xs $ys 5 6
+    rect metal6 [expr {$xs - 0.82}] [expr {min($yc, $ys)}] [expr {$xs + 0.82}] [expr {max($yc, $ys)}]
+    set ty [dict get $tracks "top $top_net"]
+    rect metal5 [expr {$xs - 0.2}] [expr {min($ys, $ty - 0.2)}] [expr {$xs + 0.2}] [expr {max($ys, $ty + 0.2)}]
+    via via4 $xs $ty
+    reach "top $top_net" $xs
+}
+proc half_plate {def} {
+    return [list [lindex [ring $def] 0]]
+}
+
+set x [expr {$row_right + $gap}]
+foreach {def name top_net} {cvbn cvbn vbn cvbl cvbl vbl} {
+    lassign [half_plate $def] plate
+    set xc [expr {$x + $plate}]
+    set yc [expr {$channel_bottom - 2 * $cap_drop - $plate}]
+    cap $def $name $xc $yc $top_net vss 1 4.0 [expr {$plate - 2.0}]
+    set x [expr {$xc + $plate + $gap}]
+}
+set right $x
+
+puts "lna_bias: placing the resistors"
+set band_bottom [expr {$channel_top + $clearance}]
+set x $row_left
+foreach {name bars length first last} $resistors {
+    set terms [dict get $info $name terms]
+    lassign [half $name] half_x half_y
+    set xc [grid [expr {$x + $half_x}]]
+    set yc [grid [expr {$band_bottom + $half_y}]]
+    place lna_bias_$name $name $xc $yc
+    set x [expr {$xc + $half_x + $gap}]
+    if {$bars == 1} {
+        lassign [lindex [dict get $terms R2] 0] bx by
+        lassign [lindex [dict get $terms R1] 0] tx ty
+        drop [expr {$xc + $bx}] [expr {$yc + $by}] "top $first"
+        drop [expr {$xc + $tx}] [expr {$yc + $ty}] "top $last" 1.2
+    } else {
+        # Join the bars in series, top ends first, so that both ends of the
+        # chain are at the bottom
+        for {set i 0} {$i < $bars - 1} {incr i} {
+            set end [expr {$i % 2 == 0 ? "R1" : "R2"}]
+            lassign [lindex [dict get $terms ${end}_$i] 0] x1 y1
+            lassign [lindex [dict get $terms ${end}_[expr {$i + 1}]] 0] x2
+            rect metal2 [expr {$xc + $x1 - 0.18}] [expr {$yc + $y1 - 0.185}] \
+                [expr {$xc + $x2 + 0.18}] [expr {$yc + $y1 + 0.185}]
+        }
+        lassign [lindex [dict get $terms R2_0] 0] x1 y1
+        lassign [lindex [dict get $terms R2_[expr {$bars - 1}]] 0] x2
+        drop [expr {$xc + $x1}] [expr {$yc + $y1}] "top $first"
+        drop [expr {$xc + $x2}] [expr {$yc + $y1}] "top $last"
+    }
+}
+
+# Join the resistor rings along their bottom side and tie them to vss
+set ring_y [expr {$band_bottom + $ring_margin}]
+rect metal1 [dict get $spine_x vss] [expr {$ring_y - 0.08}] [expr {$x - $gap}] [expr {$ring_y + 0.08}]
+lappend ties [list vss $ring_y]
+
+puts "lna_bias: placing Cnd and Cff"
+set band_top $band_bottom
+foreach {def name top_net bottom_net} {cnd cnd nd vss cff cff nd vg} {
+    lassign [half_plate $def] plate
+    set xc [expr {$x + $plate}]
+    set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
+    cap $def $name $xc $yc $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
+    set x [expr {$xc + $plate + $gap}]
+    set band_top [expr {max($band_top, $yc + $plate)}]
+}
+set right [expr {max($right, $x)}]
+foreach {name bars length first last} $resistors {
+    set band_top [expr {max($band_top, $band_bottom + 2 * [lindex [half $name] 1])}]
+}
+
+puts "lna_bias: placing the PMOS array"
+lassign [half pmos] pmos_half_x pmos_half_y
+lassign [ring pmos] pmos_ring_x pmos_ring_y
+set pmos_gate_y [lindex [gate_list pmos] 0 1]
+set sd_half [expr {10 / 2.0 - 0.35}]
+set y [expr {$band_top + $gap}]
+set row 0
+foreach units $pmos_rows {
+    # Row of units between its vdd bus below and its drain tracks above
+    set key_vdd "p$row vdd"
+    dict set tracks $key_vdd [expr {$y + $bus_w / 2.0}]
+    set yc [grid [expr {$y + $bus_w + $clearance + $pmos_half_y}]]
+    set ty [expr {$yc + $pmos_half_y + $clearance + $line_w / 2.0}]
+    foreach net {vpd nd nb} {
+        dict set tracks "p$row $net" $ty
+        set ty [expr {$ty + $line_pitch}]
+    }
+    set x $row_left
+    set column 0
+    foreach unit $units {
+        set xc [grid [expr {$x + $pmos_half_x}]]
+        place lna_bias_pmos p${row}_$column $xc $yc
+        wire_columns pmos $xc $yc "p$row [dict get $pmos_drain $unit]" $key_vdd
+        set x [expr {$xc + $pmos_half_x}]
+        incr column
+    }
+    set pmos_right $x
+
+    # Gate line over the upper straps to vp, ring strip along the lower side to vdd
+    set gy [expr {$yc + $pmos_gate_y}]
+    rect metal2 [expr {[dict get $spine_x vp] - 0.3}] [expr {$gy + 0.05}] $pmos_right [expr {$gy + 0.55}]
+    via via2 [dict get $spine_x vp] [expr {$gy + 0.3}]
+    reach "spine vp" [expr {$gy + 0.3}]
+    set ry [expr {$yc - $pmos_ring_y}]
+    rect metal1 [dict get $spine_x vdd] [expr {$ry - 0.08}] $pmos_right [expr {$ry + 0.08}]
+    lappend ties [list vdd $ry]
+
+    set y [expr {$ty - $line_pitch + $line_w / 2.0 + $line_w}]
+    incr row
+}
+set right [expr {max($right, $pmos_right)}]
+set top [expr {$y - $line_w}]
+
+puts "lna_bias: tracks and spines"
+dict for {key span} $reach {
+    lassign $key channel net
+    if {$channel eq "spine"} {
+        continue
+    }
+    lassign $span x1 x2
+    set y [dict get $tracks $key]
+    set h [expr {$net eq "vdd" ? $bus_w / 2.0 : $line_w / 2.0}]
+    if {[dict exists $spine_x $net]} {
+        set x1 [dict get $spine_x $net]
+        via via3 $x1 $y
+        reach "spine $net" $y
+    }
+    rect metal4 [expr {$x1 - 0.2}] [expr {$y - $h}] [expr {$x2 + 0.2}] [expr {$y + $h}]
+}
+
+# Tie the ring strips to their spines through a metal2 pad
+foreach tie $ties {
+    lassign $tie net y
+    set x [dict get $spine_x $net]
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+    reach "spine $net" $y
+}
+
+set pin_bottom -1.0
+foreach net $spine_nets {
+    lassign [dict get $reach "spine $net"] y1 y2
+    if {$net in $port_nets} {
+        set y1 $pin_bottom
+    }
+    set x [dict get $spine_x $net]
+    rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+}
+
+puts "lna_bias: ports"
+foreach net $port_nets {
+    set x [dict get $spine_x $net]
+    pin $net metal3 [expr {$x - 0.2}] [expr {$pin_bottom - 0.2}] [expr {$x + 0.2}] [expr {$pin_bottom + 0.8}]
+}
+
+puts "lna_bias: writing"
+select top cell
+puts "lna_bias: size [box values] um"
+writeall force
+quit -noprompt
