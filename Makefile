@@ -5,7 +5,7 @@ CODE ?= 3
 CORNER ?= tt
 CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := lna_input lna_steer
+DRAWN := lna_input lna_steer lna_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
