@@ -59,7 +59,7 @@ set resistors {
 # Tracks of the channel above the NMOS row and below it, nearest the row
 # first, and the spines on the left that join the channels and the PMOS rows
 set top_nets {local vss ibias vp nd vg nb vbn vq vbl vpd}
-set gate_nets {ibias vq vg vbn vbl}
+set gate_nets {ibias vq vg vbn vbl vss}
 set spine_nets {vss vdd ibias vq vg vbn vbl vp vpd nd nb}
 set port_nets {ibias vg vq vbn vdd vss}
 
@@ -69,10 +69,11 @@ puts "lna_bias: making devices"
 set fet [list guard 1 topc 1 botc 1]
 set info [dict create]
 
-# Gate straps: kit joins the gates with the generator's metal2 strap, bar
-# leaves that strap out and joins them with a bar drawn here, own also puts
-# in the via1. The kit's strap passes 0.15 um from the column ends from
-# L = 0.5 um up, and on the one-finger L = 4 um cell so do its via bumps (M2.b).
+# Gate straps. With kit the generator joins the gates on metal2, with bar a
+# bar drawn here joins them over the generator's vias, and with own the vias
+# are drawn here too. From L = 0.5 um up the generator's metal2 strap comes
+# 0.15 um from the column ends, as do its via bumps on the one-finger
+# L = 4 um bleeder (M2.b).
 foreach {def type w l nf strap} {
     pmos sg13_lv_pmos 10 2 3 bar
     ref sg13_lv_nmos 8 4 4 bar
@@ -278,43 +279,36 @@ set row_right $x
 rect metal1 [dict get $spine_x vss] [expr {$row_top - 0.08}] $row_right [expr {$row_top + 0.08}]
 set ties [list [list vss $row_top]]
 
-puts "lna_bias: placing Cvbn and Cvbl beside the NMOS row"
-
-# Place a MIM cap and run its plates to their tracks in the channel on the
-# given side: the bottom plate by a metal5 tab, the top plate by a TopMetal1
-# strip to a stack and a metal5 line
-proc cap {def name xc yc top_net bottom_net side stack_dx tab_dx} {
+# Place a MIM cap and run its plates to their tracks in a channel above
+# (side 1) or below: the bottom plate by a metal5 tab, the top plate by a
+# TopMetal1 strip to a stack and a metal5 line
+proc cap {def xc yc channel top_net bottom_net side stack_dx tab_dx} {
     global tracks cap_drop
-    place lna_bias_$def $name $xc $yc
-    lassign [half_plate $def] plate
+    place lna_bias_$def $def $xc $yc
+    set plate [lindex [ring $def] 0]
     set edge [expr {$yc + $side * $plate}]
     set tab [expr {$xc + $tab_dx}]
-    set ty [dict get $tracks "top $bottom_net"]
+    set ty [dict get $tracks "$channel $bottom_net"]
     rect metal5 [expr {$tab - 0.3}] [expr {min($edge, $ty - 0.2)}] [expr {$tab + 0.3}] [expr {max($edge, $ty + 0.2)}]
     via via4 $tab $ty
-    reach "top $bottom_net" $tab
+    reach "$channel $bottom_net" $tab
     set xs [expr {$xc + $stack_dx}]
     set ys [expr {$edge + $side * $cap_drop}]
     stack $xs $ys 5 6
     rect metal6 [expr {$xs - 0.82}] [expr {min($yc, $ys)}] [expr {$xs + 0.82}] [expr {max($yc, $ys)}]
-    set ty [dict get $tracks "top $top_net"]
+    set ty [dict get $tracks "$channel $top_net"]
     rect metal5 [expr {$xs - 0.2}] [expr {min($ys, $ty - 0.2)}] [expr {$xs + 0.2}] [expr {max($ys, $ty + 0.2)}]
     via via4 $xs $ty
-    reach "top $top_net" $xs
-}
-proc half_plate {def} {
-    return [list [lindex [ring $def] 0]]
+    reach "$channel $top_net" $xs
 }
 
-set x [expr {$row_right + $gap}]
-foreach {def name top_net} {cvbn cvbn vbn cvbl cvbl vbl} {
-    lassign [half_plate $def] plate
-    set xc [expr {$x + $plate}]
-    set yc [expr {$channel_bottom - 2 * $cap_drop - $plate}]
-    cap $def $name $xc $yc $top_net vss 1 4.0 [expr {$plate - 2.0}]
-    set x [expr {$xc + $plate + $gap}]
-}
-set right $x
+puts "lna_bias: placing Cvbl under the NMOS row and Cvbn beside it"
+set plate [lindex [ring cvbl] 0]
+cap cvbl [expr {$row_right - $plate}] [expr {$row_bottom + 2 * $cap_drop + $plate}] \
+    gate vbl vss -1 0 [expr {2.0 - $plate}]
+set plate [lindex [ring cvbn] 0]
+set xc [expr {$row_right + $gap + $plate}]
+cap cvbn $xc [expr {$channel_bottom - 2 * $cap_drop - $plate}] top vbn vss 1 4.0 [expr {$plate - 2.0}]
 
 puts "lna_bias: placing the resistors"
 set band_bottom [expr {$channel_top + $clearance}]
@@ -355,24 +349,22 @@ lappend ties [list vss $ring_y]
 
 puts "lna_bias: placing Cnd and Cff"
 set band_top $band_bottom
-foreach {def name top_net bottom_net} {cnd cnd nd vss cff cff nd vg} {
-    lassign [half_plate $def] plate
+foreach {def top_net bottom_net} {cnd nd vss cff nd vg} {
+    set plate [lindex [ring $def] 0]
     set xc [expr {$x + $plate}]
     set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
-    cap $def $name $xc $yc $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
+    cap $def $xc $yc top $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
     set x [expr {$xc + $plate + $gap}]
     set band_top [expr {max($band_top, $yc + $plate)}]
 }
-set right [expr {max($right, $x)}]
 foreach {name bars length first last} $resistors {
     set band_top [expr {max($band_top, $band_bottom + 2 * [lindex [half $name] 1])}]
 }
 
 puts "lna_bias: placing the PMOS array"
 lassign [half pmos] pmos_half_x pmos_half_y
-lassign [ring pmos] pmos_ring_x pmos_ring_y
+set pmos_ring_y [lindex [ring pmos] 1]
 set pmos_gate_y [lindex [gate_list pmos] 0 1]
-set sd_half [expr {10 / 2.0 - 0.35}]
 set y [expr {$band_top + $gap}]
 set row 0
 foreach units $pmos_rows {
@@ -408,8 +400,6 @@ foreach units $pmos_rows {
     set y [expr {$ty - $line_pitch + $line_w / 2.0 + $line_w}]
     incr row
 }
-set right [expr {max($right, $pmos_right)}]
-set top [expr {$y - $line_w}]
 
 puts "lna_bias: tracks and spines"
 dict for {key span} $reach {
