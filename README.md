@@ -16,7 +16,7 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that CI ran on a clean clone of commit "Review table gains R11 to R24; README results at every corner" (the circuit of this landing), on the schematic with estimated wire loads. The drawn lna_input and lna_steer are not yet put back into these benches, so no row of this table is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
+Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that CI ran on a clean clone of commit "Review table gains R11 to R24; README results at every corner" (the circuit of this landing), on the schematic with estimated wire loads. The drawn lna_input, lna_steer and lna_bias are not yet put back into these benches, so no row of this table is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, 
 | function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
 | iip3_top, model_gain | | not built | | model |
 
-The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from `signoff run signoff/core.toml` on the extracted layouts at commit "Core benches in signoff/core.toml", are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples; bias_mirror is met on the schematic (6.9% worst) and waits for lna_bias to be drawn.
+The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from `signoff run signoff/core.toml` on the extracted layouts at commit "Core benches in signoff/core.toml", are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples. On the extracted lna_bias the bias_mirror row is met with 6.54% worst over 20 samples at tt (sample 10).
 
 ## Setup and test
 
@@ -64,14 +64,17 @@ Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at o
 
 ## Drawn core
 
-lna_input and lna_steer are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. lna_bias is not drawn yet.
+lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/.
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
 | lna_input | 134.2 × 41.2 µm | no violation | match |
 | lna_steer | 59.4 × 23.0 µm | no violation | match |
+| lna_bias | 146.2 × 205.5 µm | no violation | match |
 
-In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png and doc/lna_steer.png are written by layout/picture.py.
+In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png, doc/lna_steer.png and doc/lna_bias.png are written by layout/picture.py.
+
+In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (R1 in two bars, Rd1, Rd2 and R3 in four), which LVS merges back into the schematic's resistors. In simulation every extra bar end adds about 70 Ω, which is 0.5% on Rd1.
 
 Magic does not write the EXTBlock marker of an rppd, and DRC and LVS refuse the resistor without it. The layout script therefore writes Rb's generated cell as GDS, adds the marker with layout/extblock.py, and reads the cell back read-only, so that Magic passes it on unchanged.
 
