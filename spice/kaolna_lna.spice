@@ -14,7 +14,8 @@ Xload out vdd vdd_dump vss lna_load
 Xbias ibias vg vq vbn vdd vss lna_bias
 Xbuf out rfout vbn vdd vss lna_buf
 
-* estimated wire loads between leaves
+* estimated loads of the top-level routes between leaves and to the pads, which no layout draws yet;
+* the leaves carry none of their own, and the drawn ones come in extracted
 Cwrfg rfg vss 30f
 Cwsrc src vss 20f
 Cwcasc casc vss 20f
