@@ -11,8 +11,8 @@ C {devices/iopin.sym} -600 60 0 0 {name=p3 lab=vdd_dump}
 C {devices/iopin.sym} -600 90 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Ct
 model=cap_cmim
-w=28.5u
-l=28.5u
+w=27.4u
+l=27.4u
 m=1
 spiceprefix=X
 }

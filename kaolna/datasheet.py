@@ -1,0 +1,251 @@
+"""Datasheet tables and plots."""
+
+import argparse
+import csv
+import re
+import subprocess
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from kaolna import freq, noise
+from kaolna.wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CODES = {3: 7, 2: 3, 1: 1, 0: 0}
+BAND = (2.11e9, 2.17e9)
+MARK = re.compile(r"<!-- (\w+) -->")
+
+
+def limits(path):
+    """Rows of a limits file by name, in file order."""
+    rows = {}
+    for row in tomllib.loads(Path(path).read_text())["spec"]:
+        rows[row["name"]] = row
+    return rows
+
+
+def values(path):
+    """Every figure of a whole run, as {row: {corner: [values]}} and each row's netlist words."""
+    found = defaultdict(lambda: defaultdict(list))
+    sources = defaultdict(set)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(" sample ")[0]
+            found[record["row"]][corner].append(float(record["value"]))
+            sources[record["row"]].add(record["netlist"])
+    return found, sources
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def worst(row, numbers):
+    """The value nearest a limit, or the span where a row has both limits."""
+    if "min" in row and "max" in row:
+        return f"{min(numbers):.2f} to {max(numbers):.2f}"
+    if "min" in row:
+        return f"{min(numbers):.2f}"
+    return f"{max(numbers):.2f}"
+
+
+def row_table(rows, found, sources, source_word):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, row in rows.items():
+        cells = []
+        for corner in CORNERS:
+            numbers = found.get(name, {}).get(corner)
+            cells.append(worst(row, numbers) if numbers else "not run")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        source = source_word(name, sources.get(name, set()))
+        lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
+def kaolna_source(name, netlists):
+    if name.startswith(("iip3", "model")):
+        return "model"
+    return "extracted core" if netlists else "not run"
+
+
+def core_source(name, netlists):
+    return "extracted" if netlists else "not run"
+
+
+def switching_table(run):
+    """Longest settling and lowest casc of the code changes at each corner, from the tran bench's output."""
+    lines = ["| Corner | Longest settling to 0.1 dB (ns) | Lowest casc during a change (V) |", "|---|---|---|"]
+    for corner in CORNERS:
+        log = Path(run) / "spec" / "tran" / corner / "post.log"
+        if not log.is_file():
+            raise SystemExit(f"FAIL: no tran output at {log}")
+        figures = defaultdict(list)
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"(settle_ns|casc_min_v) = (\S+)", line.strip())
+            if match:
+                figures[match.group(1)].append(float(match.group(2)))
+        if not figures["settle_ns"] or not figures["casc_min_v"]:
+            raise SystemExit(f"FAIL: {log} holds no settling or casc figure")
+        lines.append(f"| {corner} | {max(figures['settle_ns']):.1f} | {min(figures['casc_min_v']):.3f} |")
+    return "\n".join(lines)
+
+
+def curve_folder(base):
+    folder = Path(base) / "spec" / "curves" / "tt"
+    if not (folder / "curve_p7.txt").is_file():
+        raise SystemExit(f"FAIL: no curves run in {folder}")
+    return folder
+
+
+def pattern_table(folder):
+    lines = ["| gc2 gc1 gc0 | Units to the load | Code | Gain at 2140 MHz (dB) | S11 at 2140 MHz (dB) |",
+             "|---|---|---|---|---|"]
+    codes = {pattern: code for code, pattern in CODES.items()}
+    for pattern in range(7, -1, -1):
+        curve = read_wrdata(folder / f"curve_p{pattern}.txt", complex_names=["zin"])
+        centre = np.flatnonzero(freq.same(curve["frequency"], 2.14e9))[0]
+        zin = curve["zin"][centre]
+        units = 1 + (pattern & 1) + 2 * ((pattern >> 1) & 1) + 4 * ((pattern >> 2) & 1)
+        code = codes.get(pattern, "none")
+        lines.append(f"| {pattern >> 2 & 1} {pattern >> 1 & 1} {pattern & 1} | {units} | {code} | "
+                     f"{curve['gain_db'][centre]:.2f} | {20 * np.log10(abs((zin - 50) / (zin + 50))):.1f} |")
+    return "\n".join(lines)
+
+
+def plots(folder, found, sweep, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out.mkdir(parents=True, exist_ok=True)
+    style = dict(figsize=(5.0, 3.2), dpi=100)
+
+    # Gain and match per code
+    for kind in ("gain", "s11"):
+        fig, axis = plt.subplots(**style)
+        for code, pattern in CODES.items():
+            curve = read_wrdata(folder / f"curve_p{pattern}.txt", complex_names=["zin"])
+            if kind == "gain":
+                y = curve["gain_db"]
+            else:
+                y = 20 * np.log10(np.abs((curve["zin"] - 50) / (curve["zin"] + 50)))
+            axis.plot(curve["frequency"] / 1e9, y, label=f"code {code}")
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+        axis.set_xlabel("Frequency (GHz)")
+        axis.set_ylabel("Gain to rfout (dB)" if kind == "gain" else "S11 (dB)")
+        axis.grid(True, alpha=0.4)
+        axis.legend(fontsize=8)
+        fig.tight_layout()
+        fig.savefig(out / f"{kind}.png")
+        plt.close(fig)
+        print(f"wrote {out / f'{kind}.png'}", flush=True)
+
+    # Noise figure at the top code
+    gain = read_wrdata(folder / "gain_vs.txt")
+    density = read_wrdata(folder / "onoise.txt")
+    fig, axis = plt.subplots(**style)
+    axis.plot(gain["frequency"] / 1e9, noise.nf_db(density["onoise_v2hz"], gain["gain_vs"]))
+    axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("NF at code 3 (dB)")
+    axis.grid(True, alpha=0.4)
+    fig.tight_layout()
+    fig.savefig(out / "nf.png")
+    plt.close(fig)
+    print(f"wrote {out / 'nf.png'}", flush=True)
+
+    # Step error over corners and samples
+    fig, axis = plt.subplots(**style)
+    for index, corner in enumerate(CORNERS):
+        steps = np.array(found["gain_step"].get(corner, []))
+        if steps.size:
+            jitter = index + np.linspace(-0.3, 0.3, steps.size)
+            axis.plot(jitter, steps - 6.02, ".", markersize=2)
+    axis.axhline(1.5, color="k", linewidth=0.8)
+    axis.axhline(-1.5, color="k", linewidth=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("Step error from 6.02 dB (dB)")
+    axis.grid(True, alpha=0.4)
+    fig.tight_layout()
+    fig.savefig(out / "steps.png")
+    plt.close(fig)
+    print(f"wrote {out / 'steps.png'}", flush=True)
+
+    # IIP3 sweep at the top code
+    if sweep is not None:
+        fig, axis = plt.subplots(**style)
+        for corner, data in sweep.items():
+            line, = axis.plot(data["pin"], data["fund"], label=f"{corner} fundamental")
+            axis.plot(data["pin"], data["im3"], "--", color=line.get_color())
+        axis.set_xlabel("Available input power per tone (dBm)")
+        axis.set_ylabel("Output power per tone (dBm)")
+        axis.grid(True, alpha=0.4)
+        axis.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(out / "iip3.png")
+        plt.close(fig)
+        print(f"wrote {out / 'iip3.png'}", flush=True)
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit("FAIL: git describe failed, so the run cannot be named")
+    return result.stdout.strip()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default="build/signoff/kaolna")
+    parser.add_argument("--core", default="build/signoff/core")
+    parser.add_argument("--curves", default="build/datasheet/curves")
+    parser.add_argument("--sweep", default=None)
+    parser.add_argument("--template", default="doc/datasheet.in.md")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    args = parser.parse_args()
+
+    # Read the whole runs
+    name = commit()
+    print(f"reading the runs of commit {name}", flush=True)
+    found, sources = values(Path(args.run) / "spec" / "values.csv")
+    core_found, core_sources = values(Path(args.core) / "spec" / "values.csv")
+    folder = curve_folder(args.curves)
+    sweep = None
+    if args.sweep:
+        from kaolna.model_sweep import read_sweep
+        sweep = read_sweep(args.sweep)
+
+    # Fill the template
+    blocks = {
+        "rows": row_table(limits(ROOT / "signoff/kaolna.limits.toml"), found, sources, kaolna_source),
+        "core": row_table(limits(ROOT / "signoff/core.limits.toml"), core_found, core_sources, core_source),
+        "run": f"commit {name}",
+        "patterns": pattern_table(folder),
+        "switching": switching_table(args.run),
+        "generated": f"Generated by `make datasheet` (kaolna/datasheet.py) from doc/datasheet.in.md and the runs of "
+                     f"commit {name}; edit the template, not this file.",
+    }
+    text = Path(args.template).read_text()
+    missing = set(MARK.findall(text)) - set(blocks)
+    if missing:
+        raise SystemExit(f"FAIL: the template names unknown blocks {sorted(missing)}")
+    text = MARK.sub(lambda match: blocks[match.group(1)], text)
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}", flush=True)
+
+    plots(folder, found, sweep, ROOT / "doc" / "plots")
+
+
+if __name__ == "__main__":
+    main()
