@@ -68,7 +68,14 @@ build/rf/lna_input.spice: build/extracted/lna_input.spice build/xschem/lna_input
 crossings:
 	sh bench/crossings.sh
 
-model datasheet iip3-sweep:
+# Datasheet tables and plots from whole runs of this commit and the curves bench at tt
+datasheet: netlist layout pex
+	signoff run signoff/kaolna.toml
+	signoff run signoff/core.toml
+	signoff sim signoff/kaolna.toml curves --corner tt -j 1 --out build/datasheet/curves
+	$(PYTHON) -m kaolna.datasheet
+
+model iip3-sweep:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
