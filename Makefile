@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings clean
+.PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings extraction clean
 
 all: netlist
 
@@ -67,6 +67,10 @@ build/rf/lna_input.spice: build/extracted/lna_input.spice build/xschem/lna_input
 
 crossings:
 	sh bench/crossings.sh
+
+# NF before and after extraction, the on-chip supply, recorded in runs/extraction.md
+extraction: netlist layout pex
+	sh bench/extraction.sh
 
 # Datasheet tables and plots from whole runs of this commit and the curves bench at tt
 datasheet: netlist layout pex

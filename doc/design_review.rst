@@ -96,7 +96,7 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - A one-finger replica put M1 at 5.36 mA in a tt sample.
      - blocks gain_step samples
      - Eight one-finger replica instances and eight M1 instances, because the kit draws length per instance.
-     - gain_step and gain_range with 20 samples at every corner; bias_mirror bench still to come.
+     - gain_step and gain_range with 20 samples at every corner; bias_mirror on the extracted lna_bias (signoff/core.toml).
    * - R15
      - Gate lines charged from vcas pulled the bias down; lines from different depths broke before making.
      - corrupts the function rows
@@ -111,12 +111,12 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - One 60-finger M1 carried 42 Ω of gate resistance; extraction drops rfmode.
      - blocks nf_top at ss_hot
      - M1 as eight rfmode instances of ten fingers, each with its own gate feed.
-     - nf_top at every corner (3.46 dB at ss_hot); the own extracted netlist with rfmode is still to come.
+     - nf_top at every corner on the own extracted lna_input (layout/rfmode.py regroups Magic's fingers into eight rfmode=1 instances); runs/extraction.md compares NF before and after extraction.
    * - R18
      - 0.6 pF gate lines are 124 Ω at 2.14 GHz.
      - risks gain_step
      - 8.4 pF on every line, 9 Ω at 2.14 GHz.
-     - gain_step at every corner; steer_step on the drawn array still to come.
+     - gain_step at every corner; steer_step on the extracted array (signoff/core.toml).
    * - R19
      - The 5.4 pF decap resonated with the bond wire in the band.
      - gain depends on the bond wire
@@ -131,12 +131,12 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - Cascode gates on vdd followed the supply bounce and cost 0.5 dB.
      - risks gain_top
      - Gates on vq, a 70 Ω rppd into 88 pF.
-     - gain bench at every corner.
+     - supply bench (runs/extraction.md): gain with the gates on vq against gates tied to a copy of vdd.
    * - R22
      - The replica cascode's drain was the diode node, in triode at ff_cold.
      - risks M1's current at ff_cold
      - Level shift R1 with a bleed gated from a divider of vq, so nd follows vdd.
-     - Operating-point check at ff_cold; bias_mirror bench still to come.
+     - Operating-point check at ff_cold; bias_mirror on the extracted lna_bias.
    * - R23
      - A faster rising edge alone did not make before breaking.
      - gain glitch, M1 near triode
@@ -146,4 +146,35 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - steer_step with ideal gate sources cannot see R18.
      - drawn array's row misses its main error
      - Bench drives every gate line through 10 Ω.
-     - steer_step bench still to come (pending).
+     - steer_step in signoff/core.toml, 20 samples.
+
+Found on the extracted core
+---------------------------
+
+These failing cases appeared once lna_input, lna_steer and lna_bias were simulated from their extracted netlists. Each has a note in doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The extracted casc bus couples 23 fF to vdd_dump, whose bond wire resonated with the dump drains at 14 GHz; casc showed −226 Ω in code 0 and the circuit oscillated after a code change.
+     - blocks the function rows
+     - 15 pF of cap_cmim with a 5 Ω rsil on vdd_dump in lna_load.
+     - sp bench scans casc to 40 GHz in every code and prints no figure on a negative real part (tests/test_sparams.py holds the oscillating case); tran bench at every corner.
+   * - X2
+     - Magic writes M1 as 80 one-finger rfmode devices, with a tenth of the drawn gate resistance.
+     - NF reads optimistic
+     - layout/rfmode.py regroups the fingers into the eight drawn instances for the `extracted` key.
+     - runs/extraction.md: NF on Magic's netlist against the regrouped one.
+   * - X3
+     - Extracted capacitance at out moved the tank peak to 2080 MHz.
+     - costs 0.9 dB of gain_top at ss_hot
+     - Ct 27.4 µm square.
+     - gain bench at every corner.
+
