@@ -8,6 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := lna_input lna_steer
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 PDK_ROOT ?= /opt/pdk
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings clean
@@ -62,7 +63,21 @@ pex: netlist layout
 crossings:
 	sh bench/crossings.sh
 
-model datasheet iip3-sweep:
+# Behavioural model and its parameter table at every corner, from the model bench
+model: netlist
+	mkdir -p build/model
+	openvaf model/kaolna_lna.va -o build/model/kaolna_lna.osdi
+	signoff sim signoff/kaolna.toml model -j 3 --out build/signoff/model
+	for corner in $(MODEL_CORNERS); do \
+	    cp build/signoff/model/spec/model/$$corner/kaolna_lna_$$corner.spice \
+	       build/signoff/model/spec/model/$$corner/kaolna_lna_$$corner.csv build/model/ || exit 1; \
+	done
+
+# Two-tone sweep of the model at every corner and code, recorded in runs/
+iip3-sweep: model
+	$(PYTHON) -m kaolna.sweep_record
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
