@@ -23,8 +23,8 @@ def commit():
     if head.returncode != 0 or dirty.returncode != 0:
         raise RuntimeError("git cannot name the commit of this run")
     subject = subprocess.run(["git", "log", "-1", "--format=%s"], capture_output=True, text=True).stdout.strip()
-    state = "with uncommitted changes" if dirty.stdout.strip() else "clean"
-    return f'{head.stdout.strip()} ("{subject}"), {state}'
+    state = " with uncommitted changes" if dirty.stdout.strip() else ""
+    return f'{head.stdout.strip()} ("{subject}"){state}'
 
 
 def read_corner(corner):
@@ -68,7 +68,7 @@ def main():
     lines = [
         "# IIP3 sweep",
         "",
-        f"Written by kaolna/sweep_record.py (make iip3-sweep) from a run on commit {run_on}, with the command",
+        f"Written by kaolna/sweep_record.py (make iip3-sweep) from a run on commit {run_on}, using the command",
         "",
         "    " + " ".join(COMMAND),
         "",

@@ -47,7 +47,41 @@ make check
 
 `make check` netlists the leaves with xschem, runs the unit tests of the measurement package, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner), `make signoff-local` (every corner and code, each row with its source), `make layout lvs pex` (the drawn core) and `make crossings` (every short bench at the corners that the sign-off corners leave out, recorded in runs/crossings.md). `make model`, `make datasheet` and `make iip3-sweep` are not built yet.
+Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner), `make signoff-local` (every corner and code, each row with its source), `make layout lvs pex` (the drawn core) `make crossings` (every short bench at the corners that the sign-off corners leave out, recorded in runs/crossings.md), and `make model` and `make iip3-sweep` (the behavioural model, below). `make datasheet` is not built yet.
+
+## Behavioural model
+
+The Verilog-A module `kaolna_lna_model` in model/kaolna_lna.va stands in for the macro in system simulations. In each gain code its input is a series R-L-C fitted to the transistor input impedance over the band, and rfout is driven by an ideal source of vrest + a1·v + a3·v³, where v is the rfin voltage. The linear term passes through a second-order band-pass of fitted centre and Q with unit gain at fref (2130 MHz), so that the model follows the gain across the band at the slow corners, where the tank sits below it. The pins are read against vth, and only the four thermometer codes are modelled.
+
+| Port | Function |
+|---|---|
+| rfin | RF input, the series R-L-C of the code to vss |
+| rfout | output, an ideal source, so a1 and a3 hold only into the mixer-input load of 300 fF ‖ 2 kΩ they were fitted in |
+| gc0, gc1, gc2 | gain pins, high above vth, with gc2 taking precedence over gc1 and gc1 over gc0 |
+| vss | ground |
+
+| Parameter | Meaning |
+|---|---|
+| a1_N, a3_N | linear (V/V) and cubic (1/V²) coefficients of code N, with their signs |
+| f0_N, q_N | centre (Hz) and Q of the band-pass of code N |
+| r_N, l_N, c_N | series R (Ω), L (H) and C (F) of the input of code N |
+| vrest | rest level of rfout (V), the mean over the codes |
+| vth | pin threshold (V), half of vdd |
+| fref | frequency (Hz) at which the linear gain is exactly a1 |
+
+`make model` compiles build/model/kaolna_lna.osdi with OpenVAF and runs the model bench (`signoff sim signoff/kaolna.toml model -j 3`) at the four corners. At each corner the bench runs the transistors in every code, checks the operating point, fits a1 and a3 from two tones at 2120 and 2140 MHz at two levels 5 dB apart (−40 and −35 dBm at code 3, −35 and −30 dBm below) where IM3 rises 3 ± 0.2 dB per dB, and fits the input and the band-pass from an AC run. It writes build/model/kaolna_lna_CORNER.spice, a `.model` card named `kaolna_model`, and build/model/kaolna_lna_CORNER.csv, the same table for reading. The bench then runs the model itself, and prints iip3_dbm from the model's own two-tone run at code 3 (available power from 50 Ω, through the model's Zin) and gain_error_db, the largest difference of |v(rfout)/v(rfin)| between the model and the transistors over the band and the four codes.
+
+You instantiate the model in ngspice as follows:
+
+```
+.include build/model/kaolna_lna_tt.spice
+Nlna rfin rfout gc0 gc1 gc2 0 kaolna_model
+.control
+pre_osdi build/model/kaolna_lna.osdi
+.endc
+```
+
+`make iip3-sweep` runs `make model`, then sweeps the model of every corner in every code from −45 to −5 dBm in 1 dB steps, with three transistor points at code 3 beside it. It writes runs/iip3-sweep.md, with the extrapolated IIP3 of every corner and code and a verdict against iip3_top, and runs/iip3-sweep.csv for plots.
 
 ## Layout of the project
 
@@ -56,6 +90,7 @@ Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at o
 | xschem/ | leaf schematics, one block a file |
 | layout/ | Magic scripts of the drawn cells and the script of their pictures |
 | spice/ | the macro kaolna_lna and the coil model |
+| model/ | Verilog-A behavioural model |
 | bench/ | plain ngspice testbenches |
 | kaolna/ | measurement package (numpy, scipy, scikit-rf) |
 | tests/ | pytest cases of the measurement package, inputs in tests/cases/ |
