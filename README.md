@@ -32,7 +32,10 @@ Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, 
 | startup | at least 5 mA | 5.89 mA | ss_cold | schematic |
 | function_typical | at most 1.5 dB | 0.26 dB | tt | schematic |
 | function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
-| iip3_top, model_gain | | not built | | model |
+| iip3_top | at least −12 dBm | −3.87 dBm | ss_hot | model |
+| model_gain | at most 0.5 dB | 0.057 dB | ss_hot | model |
+
+The two model rows come from `make model` (`signoff sim signoff/kaolna.toml model -j 3` at the four corners) on commit "README: the behavioural model, its table and make iip3-sweep", on the schematic. The model of the same run gives a top-code IIP3 of −2.24 dBm at tt, −3.33 dBm at ss_cold and −1.25 dBm at ff_cold, and the transistors give −2.22, −3.82, −3.29 and −1.26 dBm at tt, ss_hot, ss_cold and ff_cold from the same two levels. runs/iip3-sweep.md holds the long sweep.
 
 The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from `signoff run signoff/core.toml` on the extracted layouts at commit "Core benches in signoff/core.toml", are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples; bias_mirror is met on the schematic (6.9% worst) and waits for lna_bias to be drawn.
 
