@@ -29,14 +29,14 @@ OP_VECTORS = ("v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibia
               "i_follower")
 
 
-def _tones(extra=""):
+def _tones():
     return f"""\
 .param pavail_dbm=-40
 .param amplitude={{sqrt(8*50*1e-3*10**(pavail_dbm/10))}}
 Vtone1 src mid dc 0 ac 1 sin(0 {{amplitude}} {TONES[0]:g})
 Vtone2 mid 0 dc 0 sin(0 {{amplitude}} {TONES[1]:g})
 Rsrc src rfin 50
-{extra}"""
+"""
 
 
 def _pins(code=3):
