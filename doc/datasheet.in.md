@@ -59,6 +59,30 @@ The step error plot shows every step of every mismatch sample at each corner, fr
 
 ![Step error](plots/steps.png)
 
+## Linearity
+
+The two-tone intercept is given in available power from 50 Ω per tone, with tones at 2120 and 2140 MHz. It is limited by the output stage at the top code and improves by a few dB in each lower code. The table is the model's, from runs/iip3-sweep.md (`make iip3-sweep`), extrapolated at the levels where IM3 rises 3 dB per dB. The model is fitted to the transistors at each corner, and the transistor points of the same run agree with it within 0.3 dB below −30 dBm.
+
+<!-- iip3 -->
+
+The plot shows one tone and its IM3 product at rfout against input power at the top code, for the model (lines) and the transistors (points). Above about −20 dBm per tone the amplifier compresses, and the cubic model no longer follows it.
+
+![IIP3 sweep](plots/iip3.png)
+
+## Behavioural model
+
+The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. In each gain code it presents a series R-L-C at rfin, fitted to the transistor input impedance over the band, and drives rfout with an ideal source of vrest + a1·v + a3·v³ of the rfin voltage, where the linear term passes a second-order band-pass of fitted centre and Q. Its coefficients hold only into the mixer-input load they were fitted in (300 fF ‖ 2 kΩ). `make model` compiles it with OpenVAF and writes one parameter table a corner into build/model/. You instantiate it in ngspice as follows:
+
+```
+.include build/model/kaolna_lna_tt.spice
+Nlna rfin rfout gc0 gc1 gc2 0 kaolna_model
+.control
+pre_osdi build/model/kaolna_lna.osdi
+.endc
+```
+
+The model reads only the four thermometer codes. It is judged by two rows of the performance table: iip3_top from its own two-tone run, and model_gain, its largest gain difference from the transistors over the band and the four codes.
+
 ## Layout
 
 | Cell | Size |
