@@ -25,7 +25,7 @@ fi
 {
     echo "# Crossings"
     echo
-    echo "Written by bench/crossings.sh (make crossings), with the drawn cells (lna_input, lna_steer, lna_bias) from their extracted netlists and the other leaves from their schematics, from the command"
+    echo "Written by bench/crossings.sh (make crossings) at commit $(git describe --always --dirty), with the drawn cells (lna_input, lna_steer, lna_bias) from their extracted netlists and the other leaves from their schematics, from the command"
     echo
     echo "    $command"
     echo

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by bench/crossings.sh (make crossings), with the drawn cells (lna_input, lna_steer, lna_bias) from their extracted netlists and the other leaves from their schematics, from the command
+Written by bench/crossings.sh (make crossings) at commit 0e84999, with the drawn cells (lna_input, lna_steer, lna_bias) from their extracted netlists and the other leaves from their schematics, from the command
 
     signoff sim bench/crossings.toml gain sp noise startup tran --corner ff_hot_low,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs --samples 0 -j 4 --out build/signoff/crossings
 
