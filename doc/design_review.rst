@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix in the design and the test or run that covers it now. Findings whose covering run does not exist yet say so.
+The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix in the design and the test or run that covers it now. Every finding now has a covering test or run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - Finite load-cascode output resistance against a 200 Ω tank makes the first step about 7.6 dB at minimum length.
      - blocks gain_step
      - Cascodes at L = 0.3 µm; every unit needs r_o of at least 28 times the tank impedance.
-     - steer bench prints unit r_o (7.42 kΩ at tt); gain_step and function_typical at tt. Corners still to come.
+     - steer bench prints unit r_o; gain_step with 20 samples and function_corners at every corner; steer_step on the extracted array.
    * - R2
      - A stacked-diode cascode bias sits above vdd at ss_cold, and an ideal bench current hides it.
      - blocks every row
      - Low-voltage cascode bias; V(ibias) checked against vdd − 0.2 V.
-     - Operating-point check of every bench. It refuses ss_hot (V(ibias) 0.886 V at 1.08 V), so the fix is not complete.
+     - Operating-point check of every bench at every corner, and during code changes in the tran bench (R11 replaced the stacked bias).
    * - R3
      - An .sp port stamps 50 Ω in the operating point and moves the follower bias.
      - wrong circuit for stability
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The IIP3 budget did not add up to its total.
      - risks iip3_top
      - Output stage at least −8.4 dBm, input stage at least +2 dBm, top gain 18 to 19 dB.
-     - twotone bench at tt (−5.6 dBm); iip3_top on the model still to come.
+     - iip3_top at every corner from the model bench; runs/iip3-sweep.md.
    * - R5
      - A model with a flat 50 Ω input reports available-power IIP3 high when Zin is away from 50 Ω.
      - hides an iip3_top miss
      - IIP3 referred to available power through the circuit's own Zin.
-     - Unit tests of the available-power conversion with Zin away from 50 Ω (tests/test_cubic.py); model bench still to come.
+     - Unit tests of the available-power conversion with Zin away from 50 Ω (tests/test_cubic.py); the model bench refers iip3_dbm through the model's fitted Zin.
    * - R6
      - Dumped current through a shared vdd shrinks the range and the low steps.
      - risks gain_range
@@ -46,17 +46,17 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - A tt gain low in its window lands near 15 dB at ff_cold and 2110 MHz.
      - risks gain_top
      - Loaded Q of 4 or less; tt top gain 18 to 19 dB at both band edges.
-     - gain_top at tt (18.74 dB). Corners still to come.
+     - gain_top at every corner and at the crossings (runs/crossings.md).
    * - R8
      - Coil losses push Re(Zin) to about 90 Ω at ff_cold.
      - risks s11
      - Window on the whole Re(Zin), 35 to 65 Ω at every corner.
-     - s11 at tt (−17.7 dB). Corners still to come.
+     - s11 at every corner and at the crossings.
    * - R9
      - The two-tone swing at ss_cold exceeds the follower sink's headroom.
      - risks iip3_top
      - Sink headroom target raised; two-tone levels kept where IM3 rises 3 dB per dB.
-     - twotone prints im3_slope (3.06 at tt). Corners still to come.
+     - The model bench refuses a fit whose im3_slope leaves 3 ± 0.2 in any code at any corner.
    * - R10
      - Tones 10 MHz apart need a 100 ns window and push CI past its time aim.
      - CI time
@@ -177,4 +177,8 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
      - costs 0.9 dB of gain_top at ss_hot
      - Ct 27.4 µm square.
      - gain bench at every corner.
-
+   * - X4
+     - No circuit slip that keeps the operating point moved the model rows: the model is refitted to whatever circuit it is given, and iip3_top has 8 dB of margin at the worst corner.
+     - no planted fault for the model
+     - The planted fault enters the rfout wire load in picofarads instead of femtofarads, a unit slip that leaves every bias alone.
+     - tests/faults/rfout_load_unit.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.

@@ -1,0 +1,25 @@
+# Planted fault for the model rows
+
+## What was seen
+
+The model rows could not be moved by most circuit slips. The model bench refits a1, a3, the band-pass and the input to whatever circuit it runs, so model_gain follows every slip (the band-pass fitted each one within 0.01 dB). iip3_top had about 8 dB of margin at ss_hot, and the operating-point check of the bench refuses a slip that moves the follower's or M1's current by more than 10%, which leaves the row without a figure rather than failing it.
+
+## Slips tried
+
+Transistor two-tone IIP3 at ss_hot on the model bench, against −3.9 to −4.4 dBm for the design:
+
+| Slip | Result |
+|---|---|
+| follower ten times too narrow | operating point refused at every corner (follower 2.4 to 2.7 mA) |
+| follower five times too narrow | −8.1 dBm, and an IM3 slope of 3.23 at ss_cold |
+| follower length 0.5 µm | −4.0 dBm |
+| Rp ten times long | −8.35 dBm |
+| Rp shorted by a label slip | −11.1 dBm |
+| Ls ten and a hundred times small | −7.6 and −8.1 dBm |
+| sink ten times wide and long | operating point refused (6.9 mA) |
+| tank or buffer supply on vdd_dump, decap cut to one unit | almost no change |
+| rfout wire load entered as 20 pF instead of 20 fF | −16.8 dBm at ss_hot, −20.3 at ss_cold, −21.2 at ff_cold; at tt the bench refuses the fit because IM3 changes sign between levels |
+
+## Fix
+
+The planted fault is the last slip. The follower drives the 20 pF as a transconductor, so its current swings by its whole bias at a small input, and iip3_top fails at three corners while the operating point is unchanged.
