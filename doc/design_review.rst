@@ -180,5 +180,5 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
    * - X4
      - No circuit slip that keeps the operating point moved the model rows: the model is refitted to whatever circuit it is given, and iip3_top has 8 dB of margin at the worst corner.
      - no planted fault for the model
-     - The planted fault enters the rfout wire load in picofarads instead of femtofarads, a unit slip that leaves every bias alone.
+     - The planted fault enters the rfout wire load as 2 pF instead of 20 fF, a slip that leaves every bias alone.
      - tests/faults/rfout_load_unit.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.

@@ -3,7 +3,7 @@
 kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and the noise figure hold in every step.
 
 ```
- vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decap)
+ vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
        │               out ───────────────────────────── lna_buf ── rfout ── 300 fF ‖ 2 kΩ
        │               │ load drains                     (follower and sink)
        │            lna_steer ── dump drains ── vdd_dump
@@ -16,41 +16,51 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Figures are the worst over the four corners (tt, ss_hot, ss_cold, ff_cold) and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that CI ran on a clean clone of commit "Review table gains R11 to R24; README results at every corner" (the circuit of this landing), on the schematic with estimated wire loads. The drawn lna_input, lna_steer and lna_bias are not yet put back into these benches, so no row of this table is signed off on extracted transistors yet. signoff/pending lists every open row with its reason.
+Every row of the specification is met at every corner (tt, ss_hot, ss_cold, ff_cold) on the drawn core. lna_input, lna_steer and lna_bias are simulated from their extracted layouts, lna_input with its RF transistor model back on every M1 instance, and lna_drv, lna_load and lna_buf from their schematics. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` of commit ac1699a ("Extraction record; CI checks openvaf"), and CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 17.52 dB | ss_hot | schematic |
-| gain_step | 4.5 to 7.5 dB | 5.69 to 6.58 dB | ff_cold sample 14 | schematic |
-| gain_range | 16 to 20 dB | 17.30 to 18.31 dB | ss_hot sample 17 | schematic |
-| s11 | at most −10 dB | −15.07 dB | ss_hot | schematic |
-| s11_spread (stretch) | at most 1 dB | 3.69 dB, missed | tt | schematic |
-| stability | μ at least 1 | 1.537 | ss_hot | schematic |
-| nf_top | at most 4.5 dB | 3.46 dB | ss_hot | schematic |
-| nf_top_stretch | at most 3 dB | 3.46 dB, missed | ss_hot | schematic |
-| power | at most 14 mW | 12.27 mW | tt | schematic |
-| startup | at least 5 mA | 5.89 mA | ss_cold | schematic |
-| function_typical | at most 1.5 dB | 0.26 dB | tt | schematic |
-| function_corners | at most 1.5 dB | 0.45 dB | ff_cold | schematic |
-| iip3_top | at least −12 dBm | −3.87 dBm | ss_hot | model |
-| model_gain | at most 0.5 dB | 0.057 dB | ss_hot | model |
+| gain_top | at least 16 dB | 18.43 dB | ss_hot | extracted core |
+| gain_step | 4.5 to 7.5 dB | 5.72 to 6.54 dB | ff_cold sample 5 | extracted core |
+| gain_range | 16 to 20 dB | 17.58 to 18.22 dB | ss_hot sample 7 | extracted core |
+| s11 | at most −10 dB | −14.48 dB | ss_hot | extracted core |
+| s11_spread (stretch) | at most 1 dB | 1.65 dB, missed | tt | extracted core |
+| stability | μ at least 1 | 1.520 | ss_hot | extracted core |
+| nf_top | at most 4.5 dB | 3.45 dB | ss_hot | extracted core |
+| nf_top_stretch | at most 3 dB | 3.45 dB, missed | ss_hot | extracted core |
+| iip3_top | at least −12 dBm | −4.39 dBm | ss_hot | model |
+| model_gain | at most 0.5 dB | 0.047 dB | ss_hot | model |
+| power | at most 14 mW | 12.27 mW | tt | extracted core |
+| startup | at least 5 mA | 5.89 mA | ss_cold | extracted core |
+| function_typical | at most 1.5 dB | 0.34 dB | tt | extracted core |
+| function_corners | at most 1.5 dB | 0.47 dB | ff_cold | extracted core |
 
-The two model rows come from `make model` (`signoff sim signoff/kaolna.toml model -j 3` at the four corners) on commit "README: the behavioural model, its table and make iip3-sweep", on the schematic. The model of the same run gives a top-code IIP3 of −2.24 dBm at tt, −3.33 dBm at ss_cold and −1.25 dBm at ff_cold, and the transistors give −2.22, −3.82, −3.29 and −1.26 dBm at tt, ss_hot, ss_cold and ff_cold from the same two levels. runs/iip3-sweep.md holds the long sweep.
+The two stretch rows gate nothing. The S11 spread is large in dB only where S11 is deep (−22 to −26 dB at tt), and the noise figure misses 3 dB only at ss_hot, where the slow devices and the hot coil losses meet (1.75 to 2.40 dB at the other corners).
 
-The s11 spread is large in dB because S11 is deep (−26 to −31 dB at tt). The drawn cells' own rows, from `signoff run signoff/core.toml` on the extracted layouts at commit "Core benches in signoff/core.toml", are input_s11 −13.30 dB (ss_hot) and steer_step 5.77 to 6.49 dB over 20 samples. On the extracted lna_bias the bias_mirror row is met with 6.54% worst over 20 samples at tt (sample 10).
+The drawn cells are also judged alone in `signoff run signoff/core.toml`, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −13.30 dB at ss_hot, steer_step 5.77 to 6.49 dB and bias_mirror 6.54% over 20 samples at tt.
+
+runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code, pass), runs/crossings.md (every short bench at five corners that the sign-off corners leave out, pass), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
 
 ## Setup and test
 
-You need ngspice, xschem, Magic, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
+You need ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
 
 ```
 python3 -m pip install numpy scipy scikit-rf pytest klayout
 make check
 ```
 
-`make check` netlists the leaves with xschem, runs the unit tests of the measurement package, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make check` netlists the leaves with xschem, draws and extracts the core, runs the unit tests of the measurement package, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Other targets are `make sim CODE=3 CORNER=tt` (S-parameters, noise and gain at one code and corner), `make signoff-local` (every corner and code, each row with its source), `make layout lvs pex` (the drawn core) `make crossings` (every short bench at the corners that the sign-off corners leave out, recorded in runs/crossings.md), and `make model` and `make iip3-sweep` (the behavioural model, below). `make datasheet` is not built yet.
+| Command | What it does |
+|---|---|
+| `make sim CODE=3 CORNER=tt` | gain, S11 and noise figure across the band at one code and corner |
+| `make signoff-local` | the whole `signoff run signoff/kaolna.toml`, then every row with its status and source |
+| `make layout lvs pex` | draws the core with Magic, runs DRC and LVS, and writes the extracted netlists |
+| `make model datasheet` | fits the behavioural model at every corner, then rebuilds doc/datasheet.md and its plots (matplotlib) from whole runs of the current commit |
+| `make iip3-sweep` | sweeps the model at every corner and code, recorded in runs/iip3-sweep.md |
+
+`make crossings` and `make extraction` rewrite runs/crossings.md and runs/extraction.md.
 
 ## Behavioural model
 
@@ -98,11 +108,13 @@ pre_osdi build/model/kaolna_lna.osdi
 | kaolna/ | measurement package (numpy, scipy, scikit-rf) |
 | tests/ | pytest cases of the measurement package, inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| model/ | the Verilog-A behavioural model |
+| runs/ | records of the long runs, each with its command and commit |
+| doc/ | datasheet, design review table and design notes |
 
 ## Drawn core
 
-lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/.
+lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. layout/rfmode.py therefore regroups the 80 fingers into the eight drawn instances with rfmode=1, keeping every parasitic capacitor, and signoff/kaolna.toml signs lna_input off on that netlist (build/rf/lna_input.spice).
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
@@ -113,6 +125,8 @@ lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a c
 In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png, doc/lna_steer.png and doc/lna_bias.png are written by layout/picture.py.
 
 In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (R1 in two bars, Rd1, Rd2 and R3 in four), which LVS merges back into the schematic's resistors. In simulation every extra bar end adds about 70 Ω, which is 0.5% on Rd1.
+
+The macro spice/kaolna_lna.spice still carries five small capacitors (Cw*) for the top-level routes between the leaves and to the pads, which no layout draws yet. The leaves carry no estimate of their own.
 
 Magic does not write the EXTBlock marker of an rppd, and DRC and LVS refuse the resistor without it. The layout script therefore writes Rb's generated cell as GDS, adds the marker with layout/extblock.py, and reads the cell back read-only, so that Magic passes it on unchanged.
 

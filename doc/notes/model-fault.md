@@ -18,8 +18,10 @@ Transistor two-tone IIP3 at ss_hot on the model bench, against −3.9 to −4.4 
 | Ls ten and a hundred times small | −7.6 and −8.1 dBm |
 | sink ten times wide and long | operating point refused (6.9 mA) |
 | tank or buffer supply on vdd_dump, decap cut to one unit | almost no change |
-| rfout wire load entered as 20 pF instead of 20 fF | −16.8 dBm at ss_hot, −20.3 at ss_cold, −21.2 at ff_cold; at tt the bench refuses the fit because IM3 changes sign between levels |
+| rfout wire load entered as 20 pF instead of 20 fF | −16.8 dBm at ss_hot, −20.3 at ss_cold, −21.2 at ff_cold; at tt the bench refuses the fit because IM3 changes sign between levels, and the faults check counts a row without a figure at one corner as an error, not a catch |
+| rfout wire load entered as 5 pF or 10 pF | −19.1 and −19.6 dBm at tt, but IM3 slopes of 2.88 to 2.90 at ss_cold, near the edge of the window |
+| rfout wire load entered as 2 pF instead of 20 fF | −16.0 dBm at tt, −14.3 at ss_hot, −17.2 at ss_cold, −16.6 at ff_cold, every IM3 slope within 3.00 to 3.10 |
 
 ## Fix
 
-The planted fault is the last slip. The follower drives the 20 pF as a transconductor, so its current swings by its whole bias at a small input, and iip3_top fails at three corners while the operating point is unchanged.
+The planted fault is the last slip. The follower drives the 2 pF (67 Ω at 2.14 GHz) as a transconductor, so its current swings by its whole bias at a small input, and iip3_top fails at every corner while the operating point is unchanged.
