@@ -247,10 +247,11 @@ def main():
     parser.add_argument("--sweep", default="runs/iip3-sweep.csv")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--commit", default=None, help="the commit the runs were made on, if not the current one")
     args = parser.parse_args()
 
     # Read the whole runs
-    name = commit()
+    name = args.commit or commit()
     print(f"reading the runs of commit {name}", flush=True)
     found, sources = values(Path(args.run) / "spec" / "values.csv")
     core_found, core_sources = values(Path(args.core) / "spec" / "values.csv")

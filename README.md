@@ -16,7 +16,7 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Every row of the specification is met at every corner (tt, ss_hot, ss_cold, ff_cold) on the drawn core. lna_input, lna_steer and lna_bias are simulated from their extracted layouts, lna_input with its RF transistor model back on every M1 instance, and lna_drv, lna_load and lna_buf from their schematics. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` of commit ac1699a ("Extraction record; CI checks openvaf"), and CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
+Every row of the specification is met at every corner (tt, ss_hot, ss_cold, ff_cold) on the drawn core. lna_input, lna_steer and lna_bias are simulated from their extracted layouts, lna_input with its RF transistor model back on every M1 instance, and lna_drv, lna_load and lna_buf from their schematics. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that `make datasheet` ran on commit b9d133e, whose last line was SIGNOFF PASS with every row met and all three planted faults caught. CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
