@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch xschem/netlist.sh
 	sh xschem/netlist.sh $* build/xschem
 
 # S-parameters, noise and gain at one code and corner
-sim: netlist
+sim: netlist layout pex
 	$(PYTHON) -m kaolna.sim --code $(CODE) --corner $(CORNER)
 
 test:
@@ -36,7 +36,7 @@ check: netlist layout pex test
 	done
 
 # Every row at every corner and code, with its source
-signoff: netlist
+signoff: netlist layout pex
 	signoff run signoff/kaolna.toml
 
 signoff-local: signoff
@@ -66,7 +66,7 @@ build/rf/lna_input.spice: build/extracted/lna_input.spice build/xschem/lna_input
 	mkdir -p build/rf
 	$(PYTHON) layout/rfmode.py build/xschem/lna_input.spice build/extracted/lna_input.spice $@
 
-crossings:
+crossings: netlist layout pex
 	sh bench/crossings.sh
 
 # NF before and after extraction, the on-chip supply, recorded in runs/extraction.md
