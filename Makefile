@@ -50,9 +50,9 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl layout/extblock.py
 	$(MAGIC) layout/$*.tcl </dev/null
 	test -s $@
 
-# DRC and LVS of the drawn cells
+# DRC, LVS and extraction of the drawn cells, and their own benches on the extracted netlists
 lvs: netlist layout
-	signoff run signoff/core.toml --only drc,lvs
+	signoff run signoff/core.toml
 
 # Extracted netlists of the drawn cells, and lna_input's with its RF transistors back
 pex: netlist layout $(DRAWN:%=build/extracted/%.spice) build/rf/lna_input.spice

@@ -152,6 +152,14 @@ def pattern_table(folder):
     return "\n".join(lines)
 
 
+def save(plt, fig, axis, path):
+    axis.grid(True, alpha=0.4)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"wrote {path}", flush=True)
+
+
 def plots(folder, found, sweep, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -173,26 +181,17 @@ def plots(folder, found, sweep, out):
         axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
         axis.set_xlabel("Frequency (GHz)")
         axis.set_ylabel("Gain to rfout (dB)" if kind == "gain" else "S11 (dB)")
-        axis.grid(True, alpha=0.4)
         axis.legend(fontsize=8)
-        fig.tight_layout()
-        fig.savefig(out / f"{kind}.png")
-        plt.close(fig)
-        print(f"wrote {out / f'{kind}.png'}", flush=True)
+        save(plt, fig, axis, out / f"{kind}.png")
 
     # Noise figure at the top code
-    gain = read_wrdata(folder / "gain_vs.txt")
-    density = read_wrdata(folder / "onoise.txt")
+    frequency, nf = noise.nf_from_folder(folder)
     fig, axis = plt.subplots(**style)
-    axis.plot(gain["frequency"] / 1e9, noise.nf_db(density["onoise_v2hz"], gain["gain_vs"]))
+    axis.plot(frequency / 1e9, nf)
     axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("NF at code 3 (dB)")
-    axis.grid(True, alpha=0.4)
-    fig.tight_layout()
-    fig.savefig(out / "nf.png")
-    plt.close(fig)
-    print(f"wrote {out / 'nf.png'}", flush=True)
+    save(plt, fig, axis, out / "nf.png")
 
     # Step error over corners and samples
     fig, axis = plt.subplots(**style)
@@ -205,11 +204,7 @@ def plots(folder, found, sweep, out):
     axis.axhline(-1.5, color="k", linewidth=0.8)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("Step error from 6.02 dB (dB)")
-    axis.grid(True, alpha=0.4)
-    fig.tight_layout()
-    fig.savefig(out / "steps.png")
-    plt.close(fig)
-    print(f"wrote {out / 'steps.png'}", flush=True)
+    save(plt, fig, axis, out / "steps.png")
 
     # IIP3 sweep at the top code: model lines, transistor points
     fig, axis = plt.subplots(**style)
@@ -225,12 +220,8 @@ def plots(folder, found, sweep, out):
                   color=line.get_color(), markersize=3)
     axis.set_xlabel("Available power per tone (dBm)")
     axis.set_ylabel("Tone and IM3 at rfout (dBV)")
-    axis.grid(True, alpha=0.4)
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "iip3.png")
-    plt.close(fig)
-    print(f"wrote {out / 'iip3.png'}", flush=True)
+    save(plt, fig, axis, out / "iip3.png")
 
 def commit():
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)

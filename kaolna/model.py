@@ -1,6 +1,5 @@
 """Model bench."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -240,10 +239,7 @@ def measure_model(folder, vdd, header, osdi, card, freqs):
 
 def main():
     folder = opcheck.run_dir()
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner, vdd, header, netlist = opcheck.command_env()
     try:
         osdi = compile_model(folder)
 

@@ -2,6 +2,9 @@
 
 import numpy as np
 
+from kaolna import freq
+from kaolna.wrdata import read_wrdata
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -28,3 +31,13 @@ def nf_db(onoise_v2hz, gain_vs_to_out, rs=50.0, t0=290.0, source_noise_included=
     if np.any(factor < 1.0 - 1e-9):
         raise ValueError("noise factor below 1, gain and onoise are inconsistent")
     return 10.0 * np.log10(np.maximum(factor, 1.0))
+
+
+def nf_from_folder(folder):
+    """Frequencies and NF in dB from gain_vs.txt and onoise.txt of one run folder."""
+    gain = read_wrdata(folder / "gain_vs.txt")
+    density = read_wrdata(folder / "onoise.txt")
+    if not (gain["frequency"].shape == density["frequency"].shape
+            and np.all(freq.same(gain["frequency"], density["frequency"]))):
+        raise ValueError("noise and gain sweeps differ in frequency")
+    return gain["frequency"], nf_db(density["onoise_v2hz"], gain["gain_vs"])

@@ -86,6 +86,15 @@ def run_dir():
     return Path(folder)
 
 
+def command_env():
+    """Corner, vdd, header and netlist that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise SystemExit(f"{error.args[0]} is not set") from None
+
+
 def require(path, vdd=None):
     """Return the bias point, or stop the post script so that no figure is printed."""
     if vdd is None:

@@ -28,15 +28,14 @@ def main():
         emit(f"s11_p{pattern}_db", 20 * np.log10(abs((zin - 50) / (zin + 50))))
 
     # Noise at the top code over the span
-    gain = read_wrdata(folder / "gain_vs.txt")
-    density = read_wrdata(folder / "onoise.txt")
-    if not (gain["frequency"].shape == density["frequency"].shape
-            and np.all(freq.same(gain["frequency"], density["frequency"]))):
-        raise SystemExit("noise and gain sweeps differ in frequency")
-    nf = noise.nf_db(density["onoise_v2hz"], gain["gain_vs"])
-    centre = np.flatnonzero(freq.same(gain["frequency"], CENTRE))
+    try:
+        frequency, nf = noise.nf_from_folder(folder)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    centre = np.flatnonzero(freq.same(frequency, CENTRE))
+    if centre.size != 1:
+        raise SystemExit(f"noise: no single point at {CENTRE / 1e9} GHz")
     emit("nf_centre_db", nf[centre[0]])
-
 
 if __name__ == "__main__":
     main()

@@ -1,6 +1,5 @@
 """IIP3 sweep bench."""
 
-import os
 import sys
 
 import numpy as np
@@ -41,10 +40,7 @@ def rows(corner, source, code, levels, fund, im3):
 
 def main():
     folder = opcheck.run_dir()
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner, vdd, header, netlist = opcheck.command_env()
     lines = [COLUMNS]
     try:
         osdi = model.compile_model(folder)

@@ -56,7 +56,7 @@ make check
 |---|---|
 | `make sim CODE=3 CORNER=tt` | gain, S11 and noise figure across the band at one code and corner |
 | `make signoff-local` | the whole `signoff run signoff/kaolna.toml`, then every row with its status and source |
-| `make layout lvs pex` | draws the core with Magic, runs DRC and LVS, and writes the extracted netlists |
+| `make layout lvs pex` | draws the core with Magic, runs DRC, LVS and each core cell's own bench on its extracted netlist (signoff/core.toml), and writes the extracted netlists that every bench of signoff/kaolna.toml simulates |
 | `make model datasheet` | fits the behavioural model at every corner, then rebuilds doc/datasheet.md and its plots (matplotlib) from whole runs of the current commit |
 | `make iip3-sweep` | sweeps the model at every corner and code, recorded in runs/iip3-sweep.md |
 
@@ -114,7 +114,7 @@ pre_osdi build/model/kaolna_lna.osdi
 
 ## Drawn core
 
-lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC and LVS on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. layout/rfmode.py therefore regroups the 80 fingers into the eight drawn instances with rfmode=1, keeping every parasitic capacitor, and signoff/kaolna.toml signs lna_input off on that netlist (build/rf/lna_input.spice).
+lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. layout/rfmode.py therefore regroups the 80 fingers into the eight drawn instances with rfmode=1, keeping every parasitic capacitor, and signoff/kaolna.toml signs lna_input off on that netlist (build/rf/lna_input.spice).
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
