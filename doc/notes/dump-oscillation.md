@@ -10,4 +10,4 @@ The extracted casc bus runs beside the out and vdd_dump buses, and couples 22.7 
 
 ## Fix
 
-lna_load now also decouples vdd_dump with 15 pF of cap_cmim in series with a 5 Ω rsil, so the dump drains are at AC ground above 1.3 GHz. The casc real part is 3.6 Ω or more from 1 to 40 GHz in every code at tt after the change, and the tran bench passes at tt and ff_cold (step error 0.25 and 0.44 dB). The sp bench now scans casc up to 40 GHz in every code and prints no figure when its real part goes negative.
+lna_load now also decouples vdd_dump with 15 pF of cap_cmim in series with a 5 Ω rsil, so the dump drains are at AC ground above 1.3 GHz. On the circuit of commit 14388de, `signoff sim signoff/kaolna.toml sp` gives a casc real part of 3.6 Ω or more from 1 to 40 GHz in every code at tt (3.2 Ω or more at the other corners), and `signoff sim signoff/kaolna.toml tran --corner tt,ff_cold` passes with step errors of 0.25 and 0.44 dB. The sp bench now scans casc up to 40 GHz in every code and prints no figure when its real part goes negative.
