@@ -54,17 +54,17 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl layout/extblock.py
 lvs: netlist layout
 	signoff run signoff/core.toml
 
-# Extracted netlists of the drawn cells, and lna_input's with its RF transistors back
-pex: netlist layout $(DRAWN:%=build/extracted/%.spice) build/rf/lna_input.spice
+# Extracted netlists of the drawn cells, and the same with each device's fingers joined
+pex: netlist layout $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/joined/%.spice)
 
 build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice signoff/core.toml
 	signoff extract -j 1 signoff/core.toml $*
 	test -s $@
 
-# Magic writes M1 finger by finger, which drops nine tenths of its RF gate resistance
-build/rf/lna_input.spice: build/extracted/lna_input.spice build/xschem/lna_input.spice layout/rfmode.py
-	mkdir -p build/rf
-	$(PYTHON) layout/rfmode.py build/xschem/lna_input.spice build/extracted/lna_input.spice $@
+# Magic writes every finger as its own transistor, which slows the transients and drops
+# nine tenths of M1's RF gate resistance
+build/joined/%.spice: build/extracted/%.spice build/xschem/%.spice layout/join.py
+	$(PYTHON) layout/join.py build/xschem/$*.spice build/extracted/$*.spice $@
 
 crossings: netlist layout pex
 	sh bench/crossings.sh

@@ -5,8 +5,8 @@ set -u
 out=runs/extraction.md
 mkdir -p runs build/extraction
 
-# Magic's own netlist of lna_input in place of the regrouped one
-sed 's#extracted = "build/rf/lna_input.spice"#extracted = "build/extracted/lna_input.spice"#' signoff/kaolna.toml \
+# Magic's own netlist of lna_input in place of the joined one
+sed 's#extracted = "build/joined/lna_input.spice"#extracted = "build/extracted/lna_input.spice"#' signoff/kaolna.toml \
     > build/extraction/magic.toml
 if cmp -s signoff/kaolna.toml build/extraction/magic.toml; then
     echo "FAIL: signoff/kaolna.toml has no extracted key for lna_input" >&2
@@ -31,9 +31,9 @@ run() {
 }
 rm -f build/extraction/log.md
 run "Schematic" signoff sim signoff/kaolna.toml noise --corner tt,ss_hot --schematic -j 2 --out build/extraction/schematic
-run "Extracted, M1 regrouped into its eight rfmode=1 instances (the signed-off netlist)" \
-    signoff sim signoff/kaolna.toml noise --corner tt,ss_hot -j 2 --out build/extraction/regrouped
-run "Extracted, Magic's netlist with 80 one-finger M1 devices" \
+run "Extracted, fingers joined into the schematic's instances (the signed-off netlists)" \
+    signoff sim signoff/kaolna.toml noise --corner tt,ss_hot -j 2 --out build/extraction/joined
+run "Extracted, Magic's netlist of lna_input with 80 one-finger M1 devices" \
     signoff sim build/extraction/magic.toml noise --corner tt,ss_hot -j 2 --out build/extraction/magic
 run "Supply bench on the extracted core" \
     signoff sim signoff/kaolna.toml supply --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/extraction/supply

@@ -111,7 +111,7 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - One 60-finger M1 carried 42 Ω of gate resistance; extraction drops rfmode.
      - blocks nf_top at ss_hot
      - M1 as eight rfmode instances of ten fingers, each with its own gate feed.
-     - nf_top at every corner on the own extracted lna_input (layout/rfmode.py regroups Magic's fingers into eight rfmode=1 instances); runs/extraction.md compares NF before and after extraction.
+     - nf_top at every corner on the own extracted lna_input (layout/join.py joins Magic's fingers into the eight rfmode=1 instances); runs/extraction.md compares NF before and after extraction.
    * - R18
      - 0.6 pF gate lines are 124 Ω at 2.14 GHz.
      - risks gain_step
@@ -170,8 +170,8 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
    * - X2
      - Magic writes M1 as 80 one-finger rfmode devices, with a tenth of the drawn gate resistance.
      - NF reads optimistic
-     - layout/rfmode.py regroups the fingers into the eight drawn instances for the `extracted` key.
-     - runs/extraction.md: NF on Magic's netlist against the regrouped one.
+     - layout/join.py joins the fingers into the eight drawn instances for the `extracted` key.
+     - runs/extraction.md: NF on Magic's netlist against the joined one.
    * - X3
      - Extracted capacitance at out moved the tank peak to 2080 MHz.
      - costs 0.9 dB of gain_top at ss_hot

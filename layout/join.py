@@ -225,14 +225,14 @@ def join(schematic, extracted, out):
     joined = [line for _, line in sorted(joined)]
 
     # Check that no name is taken twice
-    names = [line.split()[0].lower() for line in joined]
-    taken = {line.split()[0].lower() for line in others if line.strip() and line.split()[0][:1].isalpha()}
-    clash = set(names) & taken
+    dummy_lines = join_dummies(dummies)
+    names = [line.split()[0].lower() for line in joined + dummy_lines]
+    names += [line.split()[0].lower() for line in others if line.strip() and line.split()[0][:1].isalpha()]
+    clash = {name for name in names if names.count(name) > 1}
     if clash:
-        raise JoinError(f"{extracted}: {', '.join(sorted(clash))} already used")
+        raise JoinError(f"{extracted}: {', '.join(sorted(clash))} used twice")
 
     # Write the joined transistors ahead of Magic's other lines
-    dummy_lines = join_dummies(dummies)
     head = next(index for index, line in enumerate(others) if line.lower().startswith(".subckt"))
     note = (f"* {len(fingers)} fingers joined by layout/join.py: "
             f"transistors {len(joined)}, dummy instances {len(dummy_lines)}")

@@ -142,6 +142,7 @@ def edited(tmp_path, source, old, new):
     (MAGIC, "X12 vdd out out vdd sg13_lv_pmos ad=0.95p", "X12 vdd out out vdd sg13_lv_pmos ad=0.95x",
      "unparsed value"),
     (MAGIC, ".subckt pair", ".subckt other", "holds other"),
+    (MAGIC, "X14 bias vdd vss rppd", "XM2 bias vdd vss rppd", "xm2 used twice"),
     (SCHEMATIC, "w=6u l=0.13u ng=3 m=1", "w=6u l=0.13u ng=3 m=2", "m=2"),
 ])
 def test_refused(tmp_path, source, old, new, message):
