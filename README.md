@@ -116,7 +116,7 @@ pre_osdi build/model/kaolna_lna.osdi
 
 lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. Magic's one-finger transistors also dominate the long transients. `make pex` therefore runs layout/join.py on each drawn cell, which reads the schematic netlist and Magic's netlist and writes build/joined/CELL.spice. There the fingers of every schematic device are joined into one instance named as in the schematic (XM1a, XMrc, XMrepa), with its total width, finger count, junction areas and perimeters, and the schematic's options such as rfmode=1. Copies that share their nets and size, such as the eight M1 instances, get equal shares of the fingers in Magic's order, so that each keeps its own mismatch draw. Dummies, whose four terminals are on one net, are joined into one instance per net and size. Every other line of Magic's netlist is kept as written, every parasitic capacitor and resistor bar included. The script stops with an error and writes nothing when a finger fits no schematic device or the widths and finger counts do not add up. signoff/kaolna.toml signs the three cells off on the joined netlists through the `extracted` key, and a probe written for the schematic, such as @n.xdut.xbias.xmrc.nsg13_lv_nmos[ids], works on them too. signoff/core.toml keeps Magic's netlists, because `make pex` extracts through it and the key would make `signoff extract` hand back the joined netlist in place of Magic's.
 
-Note that the kit's model card scales the outer fringe capacitance of a MOS instance by 1/ng (cfrw), so a joined instance has less gate fringe capacitance than the same fingers written one by one. On a 6 µm steering half device of two fingers the gate-drain overlap drops from 2.72 to 2.12 fF. At out this lifts the tank frequency slightly, and gain_top reads about 0.06 dB higher at tt and 0.12 dB higher at ss_hot than on Magic's netlist. The joined netlist models each device as the schematic does.
+Note that the kit's model card scales the outer fringe capacitance of a MOS instance by 1/ng (cfrw), so a joined instance has less gate fringe capacitance than the same fingers written one by one. On a 6 µm steering half device of two fingers at ss and 105 °C, the gate-drain overlap drops from 2.72 to 2.12 fF. At out this lifts the tank frequency slightly, and gain_top reads about 0.06 dB higher at tt and 0.12 dB higher at ss_hot than on Magic's netlist. The joined netlist models each device as the schematic does.
 
 | Cell | Magic's transistors | Joined instances |
 |---|---|---|
