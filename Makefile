@@ -57,8 +57,8 @@ lvs: netlist layout
 # Extracted netlists of the drawn cells, and the same with each device's fingers joined
 pex: netlist layout $(DRAWN:%=build/extracted/%.spice) $(DRAWN:%=build/joined/%.spice)
 
-build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice signoff/core.toml
-	signoff extract -j 1 signoff/core.toml $*
+build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice layout/extract.toml
+	signoff extract -j 1 layout/extract.toml $*
 	test -s $@
 
 # Magic writes every finger as its own transistor, which slows the transients and drops

@@ -13,8 +13,8 @@ Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Rport2 p2 0 50
 
 * lna_input with the macro's coils and wire loads
-XLg rfin rfg coil l=7.1n
-XLs src 0 coil l=0.95n
+XLg rfin rfg coil l=9.9n
+XLs src 0 coil l=0.57n
 Xinput rfg src casc vg 0 lna_input
 Cwrfg rfg 0 30f
 Cwsrc src 0 20f

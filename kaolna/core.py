@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from kaolna import freq, steps
-from kaolna.opcheck import CASC_MIN, I_M1, TOLERANCE
+from kaolna.opcheck import I_M1, TOLERANCE
 from kaolna.wrdata import read_wrdata
 
 # Band frequencies, 2110 to 2170 MHz in 10 MHz steps
@@ -15,6 +15,9 @@ BAND_HZ = 2.11e9 + 10e6 * np.arange(7)
 COIL_AGREEMENT = 0.01
 # A gate line within 1% of vdd of its level
 LINE_TOLERANCE = 0.01
+# The block benches hold casc with bench devices and no M1 probe, so they judge casc itself:
+# M1's Vdsat (0.21 to 0.25 V over the corners) plus a few tens of mV
+CASC_MIN = 0.25
 
 
 def read_point(path, names):

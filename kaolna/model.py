@@ -25,7 +25,7 @@ BAND = "ac lin 7 2.11G 2.17G"
 LEVELS = {3: (-40.0, -35.0), 2: (-35.0, -30.0), 1: (-35.0, -30.0), 0: (-35.0, -30.0)}
 
 OP_VECTORS = ("v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) "
-              "i_follower")
+              "i_follower m1_vds m1_vdsat rc_vds rc_vdsat")
 
 
 def _tones():
@@ -76,6 +76,10 @@ option numdgt=9
 
 op
 let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
+let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
+let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
+let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
+let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
 wrdata op_c{code}.txt {OP_VECTORS}
 
 {BAND}

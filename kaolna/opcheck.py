@@ -15,8 +15,9 @@ I_M1 = 6.0e-3
 I_FOLLOWER = 3.0e-3
 TOLERANCE = 0.10
 IBIAS_COMPLIANCE = 0.2
-# M1's Vdsat of about 0.15 V plus 0.1 V of margin
-CASC_MIN = 0.25
+# Least drain-source voltage above each device's own Vdsat from the simulator
+M1_MARGIN = 0.1
+REPLICA_MARGIN = 0.05
 
 _COIL = re.compile(r"^X(L\w+)\s+\S+\s+\S+\s+coil\s+l=([0-9.eE+-]+)n\s*$", re.M)
 
@@ -35,11 +36,13 @@ def bias_point(path, macro=None):
     """Currents and voltages from an op record written by a bench.
 
     The record holds i_follower, the follower's own drain current, which every
-    bench takes as @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids].
+    bench takes as @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids], and the drain-source
+    and saturation voltages of M1 (its instance XM1a) and of the replica
+    cascode XMrc, as the simulator gives them.
     """
     vectors = read_wrdata(path)
     needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vq)", "v(ibias)", "v(xdut.casc)", "v(rfout)",
-              "i_follower"]
+              "i_follower", "m1_vds", "m1_vdsat", "rc_vds", "rc_vdsat"]
     missing = [name for name in needed if name not in vectors]
     if missing:
         raise ValueError(f"{path}: op record lacks {missing}")
@@ -59,13 +62,16 @@ def bias_point(path, macro=None):
         "vibias": value["v(ibias)"],
         "vcasc": value["v(xdut.casc)"],
         "vrfout": value["v(rfout)"],
+        "m1_margin": value["m1_vds"] - value["m1_vdsat"],
+        "replica_margin": value["rc_vds"] - value["rc_vdsat"],
     }
 
 
 def faults(bias, vdd):
     """Reasons why the bias point is not the design's; empty when it is."""
     found = []
-    undecided = [key for key in ("i_m1", "i_follower", "vibias", "vcasc") if not math.isfinite(bias[key])]
+    undecided = [key for key in ("i_m1", "i_follower", "vibias", "vcasc", "m1_margin", "replica_margin")
+                 if not math.isfinite(bias[key])]
     if undecided or not math.isfinite(vdd):
         return [f"non-finite {undecided or 'vdd'}"]
     if abs(bias["i_m1"] / I_M1 - 1) > TOLERANCE:
@@ -74,8 +80,11 @@ def faults(bias, vdd):
         found.append(f"follower carries {bias['i_follower'] * 1e3:.3f} mA, not {I_FOLLOWER * 1e3:.1f} mA within 10%")
     if bias["vibias"] > vdd - IBIAS_COMPLIANCE:
         found.append(f"ibias pin {bias['vibias']:.3f} V is above vdd - {IBIAS_COMPLIANCE} V")
-    if bias["vcasc"] < CASC_MIN:
-        found.append(f"casc {bias['vcasc']:.3f} V is below {CASC_MIN} V")
+    if bias["m1_margin"] < M1_MARGIN:
+        found.append(f"M1 sits {bias['m1_margin'] * 1e3:.0f} mV above its Vdsat, under {M1_MARGIN * 1e3:.0f} mV")
+    if bias["replica_margin"] < REPLICA_MARGIN:
+        found.append(f"replica cascode sits {bias['replica_margin'] * 1e3:.0f} mV above its Vdsat, "
+                     f"under {REPLICA_MARGIN * 1e3:.0f} mV")
     return found
 
 
@@ -103,7 +112,8 @@ def require(path, vdd=None):
     found = faults(bias, vdd)
     print(f"op {Path(path).name}: M1 {bias['i_m1'] * 1e3:.3f} mA, follower {bias['i_follower'] * 1e3:.3f} mA, "
           f"supply {bias['i_supply'] * 1e3:.3f} mA, vq {bias['vq']:.3f} V, ibias pin {bias['vibias']:.3f} V, "
-          f"casc {bias['vcasc']:.3f} V, rfout {bias['vrfout']:.3f} V", flush=True)
+          f"casc {bias['vcasc']:.3f} V, rfout {bias['vrfout']:.3f} V, M1 margin {bias['m1_margin'] * 1e3:.0f} mV, "
+          f"replica cascode margin {bias['replica_margin'] * 1e3:.0f} mV", flush=True)
     if found:
         sys.exit("operating point check failed: " + "; ".join(found))
     return bias

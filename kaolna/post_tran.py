@@ -41,6 +41,8 @@ def main():
                                      WINDOW_CYCLES, BAND_DB)
     step, error = tran.step_errors(SCHEDULE, gains)
     lows = tran.lowest_per_change(time, wave["v(xdut.casc)"], HOLD, len(SCHEDULE))
+    headroom, headroom_at = tran.least_headroom(time, wave["m1_vds"], wave["m1_vdsat"])
+    print(f"M1: least Vds - Vdsat {headroom * 1e3:.1f} mV at {headroom_at * 1e9:.2f} ns", flush=True)
     for slot, code in enumerate(SCHEDULE):
         line = f"hold {slot}, code {code}: {gains[slot]:.3f} dB"
         if slot:
@@ -53,6 +55,7 @@ def main():
         ("gain_top_db", [gain for gain, code in zip(gains, SCHEDULE) if code == 3]),
         ("settle_ns", np.array(settles) * 1e9),
         ("casc_min_v", min(lows)),
+        ("m1_headroom_mv", headroom * 1e3),
     ])
 
 

@@ -150,3 +150,17 @@ def compliance(time, vibias, vdd_on_chip, vdd_nominal):
         raise ValueError("non-finite V(ibias) or V(vdd)")
     worst = int(np.argmin(margin))
     return float(margin[worst]), float(time[worst])
+
+
+def least_headroom(time, vds, vdsat):
+    """Least Vds - Vdsat over the run, and when it occurs."""
+    time = np.asarray(time, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    vdsat = np.asarray(vdsat, dtype=float)
+    if not (time.shape == vds.shape == vdsat.shape) or time.size == 0:
+        raise ValueError("time, Vds and Vdsat must match and be non-empty")
+    margin = vds - vdsat
+    if not np.all(np.isfinite(margin)):
+        raise ValueError("non-finite Vds or Vdsat")
+    worst = int(np.argmin(margin))
+    return float(margin[worst]), float(time[worst])

@@ -8,8 +8,8 @@ set m1_finger_w 2.0
 set m1_l 0.13
 set m1_nf 10
 set dummy_nf 2
-set cex_w 22
-set cex_l 22
+set cex_w 15
+set cex_l 15
 set cdc_w 40
 set cdc_l 40
 set rb_w 0.5

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 # Sizes
-set half_finger_w 3.0
+set half_finger_w 4.5
 set half_l 0.3
 set half_nf 2
 

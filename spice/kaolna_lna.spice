@@ -2,8 +2,8 @@
 .subckt kaolna_lna rfin rfout gc0 gc1 gc2 ibias vdd vdd_dump vss
 
 * off-core coils
-XLg rfin rfg coil l=7.1n
-XLs src vss coil l=0.95n
+XLg rfin rfg coil l=9.9n
+XLs src vss coil l=0.57n
 XLd vdd out coil l=3.7n
 
 * leaves

@@ -13,7 +13,8 @@ R_LS = 1.277372
 
 
 def good():
-    return {"i_m1": 6.0e-3, "i_follower": 3.0e-3, "vibias": 0.7, "vcasc": 0.32}
+    return {"i_m1": 6.0e-3, "i_follower": 3.0e-3, "vibias": 0.7, "vcasc": 0.32, "m1_margin": 0.15,
+            "replica_margin": 0.1}
 
 
 def test_coil_loss_from_macro():
@@ -27,6 +28,8 @@ def test_follower_from_its_own_device():
     assert bias["i_m1"] == pytest.approx(6.0e-3, rel=1e-6)
     assert bias["i_supply"] == pytest.approx(12.0e-3, rel=1e-6)
     assert bias["vcasc"] == 0.32 and bias["vibias"] == 0.698
+    # Margins are Vds - Vdsat of M1 and of the replica cascode, not Vdsat - Vds
+    assert bias["m1_margin"] == pytest.approx(0.1223) and bias["replica_margin"] == pytest.approx(0.15)
     assert faults(bias, 1.2) == []
 
 
@@ -42,18 +45,21 @@ def test_bad_record_fails(name):
     ("i_follower", 2.75e-3, False), ("i_follower", 2.65e-3, True),
     ("i_follower", 3.25e-3, False), ("i_follower", 3.35e-3, True),
     ("i_follower", -3.0e-3, True),
-    ("vcasc", 0.26, False), ("vcasc", 0.24, True),
+    ("m1_margin", 0.11, False), ("m1_margin", 0.09, True), ("m1_margin", -0.2, True),
+    ("replica_margin", 0.06, False), ("replica_margin", 0.04, True),
+    ("vcasc", 0.10, False),
     ("vibias", 0.99, False), ("vibias", 1.01, True),
 ])
 def test_limits(key, value, bad):
-    # Currents within 10%, casc at least 0.25 V, ibias at most vdd - 0.2 V at vdd = 1.2 V
+    # Currents within 10%, M1 0.1 V and the replica cascode 50 mV above their own Vdsat, ibias at most
+    # vdd - 0.2 V at vdd = 1.2 V; casc alone is no longer judged
     bias = good()
     bias[key] = value
     found = faults(bias, 1.2)
     assert bool(found) == bad, f"{key} = {value}: {found}"
 
 
-@pytest.mark.parametrize("key", ["i_m1", "i_follower", "vibias", "vcasc"])
+@pytest.mark.parametrize("key", ["i_m1", "i_follower", "vibias", "vcasc", "m1_margin", "replica_margin"])
 def test_nan_is_a_fault(key):
     bias = good()
     bias[key] = float("nan")
@@ -69,10 +75,10 @@ def test_ibias_limit_follows_vdd():
 def test_failed_check_prints_no_figure(capsys, monkeypatch):
     monkeypatch.setattr("kaolna.opcheck.MACRO", MACRO)
     with pytest.raises(SystemExit) as stop:
-        require(CASES / "op_low_casc.txt", vdd=1.2)
-    assert stop.value.code not in (None, 0) and "casc 0.199 V" in str(stop.value.code)
+        require(CASES / "op_low_headroom.txt", vdd=1.2)
+    assert stop.value.code not in (None, 0) and "M1 sits 54 mV above its Vdsat" in str(stop.value.code)
     out = capsys.readouterr().out
-    assert "casc 0.199 V" in out and " = " not in out, out
+    assert "M1 margin 54 mV" in out and " = " not in out, out
 
 
 def test_passed_check_returns_the_point(monkeypatch):

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from kaolna import tran
 from kaolna.spectrum import cycle_phasors, tone_phasors
 from kaolna.tran import (check_schedule, compliance, hold_gains, lowest_per_change, pin_codes, settling_time,
                          step_errors)
@@ -226,3 +227,25 @@ def test_compliance_worst_of_two(peaks):
     vibias[200], vibias[800] = peaks
     margin, when = compliance(t, vibias, np.full_like(t, 1.2), 1.2)
     assert margin == pytest.approx(-0.05) and when == pytest.approx(0.2e-6 if peaks[0] > peaks[1] else 0.8e-6)
+
+
+def test_least_headroom_picks_the_dip():
+    time = np.linspace(0, 10e-9, 11)
+    vds = np.full(11, 0.40)
+    vds[7] = 0.28
+    vdsat = np.full(11, 0.22)
+    vdsat[3] = 0.30
+    margin, when = tran.least_headroom(time, vds, vdsat)
+    assert margin == pytest.approx(0.06) and when == pytest.approx(7e-9)
+    # Vdsat above Vds gives a negative margin, not a zero
+    margin, _ = tran.least_headroom(time, vdsat, vds)
+    assert margin == pytest.approx(-0.18)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan"])
+def test_least_headroom_refuses_bad_input(bad):
+    time = np.linspace(0, 1e-9, 4)
+    vds = np.array([0.4, 0.4, 0.4, float("nan") if bad == "nan" else 0.4])
+    vdsat = np.full(3 if bad == "short" else 4, 0.2)
+    with pytest.raises(ValueError):
+        tran.least_headroom(time, vds, vdsat)

@@ -10,7 +10,8 @@ gm near 45 mS at 6 mA in all
 own gate feed each, since rfmode=1 adds
 about 40 ohm of gate R per instance} -300 -460 0 0 0.3 0.3 {}
 T {Extra Cgs for 50 ohm match
-with Ls, Lg and a Q=10 coil} 900 -460 0 0 0.3 0.3 {}
+with Ls, Lg and a Q=10 coil; kept small,
+since more Cex lowers the input Q and raises NF} 900 -460 0 0 0.3 0.3 {}
 T {DC block, 2.4 pF
 near 30 ohm at 2.14 GHz} 1200 -460 0 0 0.3 0.3 {}
 T {Gate bias feed, 10 kohm
@@ -134,8 +135,8 @@ C {devices/lab_pin.sym} 800 -170 0 1 {name=l31 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 800 -200 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=Cex
 model=cap_cmim
-w=22u
-l=22u
+w=15u
+l=15u
 m=1
 spiceprefix=X
 }

@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {Current steering cascodes} -600 -520 0 0 0.5 0.5 {}
-T {Unit of 12 um / 0.3 um at 0.75 mA, drawn as two
-half devices of 6 um / 0.3 um, 2 fingers each,
+T {Unit of 18 um / 0.3 um at 0.75 mA, drawn as two
+half devices of 9 um / 0.3 um, 2 fingers each,
 so that every leg has its centroid at the array centre
-L=0.3 um for output resistance
+18 um keeps VGS near 0.7 V at ss_hot, so casc leaves
+M1 0.1 V above its Vdsat; 0.5 um units lost range to
+their drain-source feedthrough at code 0
 Load device left, dump device right} -300 -560 0 0 0.3 0.3 {}
 T {Fixed leg, 1 unit
 load on at vq, dump off
@@ -32,7 +34,7 @@ C {devices/ipin.sym} -600 -130 0 0 {name=p10 lab=gd2}
 C {devices/iopin.sym} -600 -100 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -240 0 0 {name=Mlf_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -44,7 +46,7 @@ C {devices/lab_pin.sym} -280 -210 0 1 {name=l3 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} -280 -240 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 -240 0 0 {name=Mdf_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -56,7 +58,7 @@ C {devices/lab_pin.sym} -100 -210 0 1 {name=l7 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} -100 -240 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -140 0 0 {name=Mlf_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -68,7 +70,7 @@ C {devices/lab_pin.sym} -280 -110 0 1 {name=l11 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} -280 -140 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 -140 0 0 {name=Mdf_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -80,7 +82,7 @@ C {devices/lab_pin.sym} -100 -110 0 1 {name=l15 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} -100 -140 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -240 0 0 {name=Ml0_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -92,7 +94,7 @@ C {devices/lab_pin.sym} 120 -210 0 1 {name=l19 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 120 -240 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -240 0 0 {name=Md0_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -104,7 +106,7 @@ C {devices/lab_pin.sym} 300 -210 0 1 {name=l23 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 300 -240 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -140 0 0 {name=Ml0_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -116,7 +118,7 @@ C {devices/lab_pin.sym} 120 -110 0 1 {name=l27 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -140 0 0 {name=Md0_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -128,7 +130,7 @@ C {devices/lab_pin.sym} 300 -110 0 1 {name=l31 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 300 -140 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -240 0 0 {name=Ml1_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -140,7 +142,7 @@ C {devices/lab_pin.sym} 520 -210 0 1 {name=l35 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 520 -240 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -240 0 0 {name=Md1_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -152,7 +154,7 @@ C {devices/lab_pin.sym} 700 -210 0 1 {name=l39 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 700 -240 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -140 0 0 {name=Ml1_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -164,7 +166,7 @@ C {devices/lab_pin.sym} 520 -110 0 1 {name=l43 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 520 -140 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -140 0 0 {name=Md1_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -176,7 +178,7 @@ C {devices/lab_pin.sym} 700 -110 0 1 {name=l47 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 700 -140 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=Ml1_3
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -188,7 +190,7 @@ C {devices/lab_pin.sym} 520 -10 0 1 {name=l51 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 520 -40 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -40 0 0 {name=Md1_3
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -200,7 +202,7 @@ C {devices/lab_pin.sym} 700 -10 0 1 {name=l55 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 700 -40 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=Ml1_4
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -212,7 +214,7 @@ C {devices/lab_pin.sym} 520 90 0 1 {name=l59 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 520 60 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 60 0 0 {name=Md1_4
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -224,7 +226,7 @@ C {devices/lab_pin.sym} 700 90 0 1 {name=l63 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 700 60 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -240 0 0 {name=Ml2_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -236,7 +238,7 @@ C {devices/lab_pin.sym} 920 -210 0 1 {name=l67 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 -240 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -240 0 0 {name=Md2_1
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -248,7 +250,7 @@ C {devices/lab_pin.sym} 1100 -210 0 1 {name=l71 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 -240 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=Ml2_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -260,7 +262,7 @@ C {devices/lab_pin.sym} 920 -110 0 1 {name=l75 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 -140 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -140 0 0 {name=Md2_2
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -272,7 +274,7 @@ C {devices/lab_pin.sym} 1100 -110 0 1 {name=l79 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 -140 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=Ml2_3
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -284,7 +286,7 @@ C {devices/lab_pin.sym} 920 -10 0 1 {name=l83 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 -40 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -40 0 0 {name=Md2_3
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -296,7 +298,7 @@ C {devices/lab_pin.sym} 1100 -10 0 1 {name=l87 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 -40 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=Ml2_4
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -308,7 +310,7 @@ C {devices/lab_pin.sym} 920 90 0 1 {name=l91 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 60 0 0 {name=Md2_4
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -320,7 +322,7 @@ C {devices/lab_pin.sym} 1100 90 0 1 {name=l95 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 60 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=Ml2_5
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -332,7 +334,7 @@ C {devices/lab_pin.sym} 920 190 0 1 {name=l99 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 160 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=Md2_5
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -344,7 +346,7 @@ C {devices/lab_pin.sym} 1100 190 0 1 {name=l103 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 160 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=Ml2_6
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -356,7 +358,7 @@ C {devices/lab_pin.sym} 920 290 0 1 {name=l107 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=Md2_6
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -368,7 +370,7 @@ C {devices/lab_pin.sym} 1100 290 0 1 {name=l111 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 260 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=Ml2_7
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -380,7 +382,7 @@ C {devices/lab_pin.sym} 920 390 0 1 {name=l115 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 360 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 360 0 0 {name=Md2_7
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -392,7 +394,7 @@ C {devices/lab_pin.sym} 1100 390 0 1 {name=l119 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 1100 360 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=Ml2_8
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -404,7 +406,7 @@ C {devices/lab_pin.sym} 920 490 0 1 {name=l123 sig_type=std_logic lab=casc}
 C {devices/lab_pin.sym} 920 460 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 460 0 0 {name=Md2_8
 l=0.3u
-w=6u
+w=9u
 ng=2
 m=1
 model=sg13_lv_nmos
