@@ -4,13 +4,20 @@
 set -u
 out=runs/crossings.md
 corners=ff_hot_low,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
-command="signoff sim bench/crossings.toml gain sp noise startup tran --corner $corners --samples 0 -j 4 --out build/signoff/crossings"
-mkdir -p runs build
+benches="gain sp noise power startup tran model"
+core_benches="input steer bias"
+command="signoff sim bench/crossings.toml $benches --corner $corners -j 4 --out build/signoff/crossings"
+core_command="signoff sim bench/crossings_core.toml $core_benches --corner $corners -j 4 --out build/signoff/crossings_core"
+mkdir -p runs build/signoff
 
-# Run every bench at every crossing
+# Run every bench that judges a row at every crossing, with the rows' mismatch samples
 echo "running: $command"
 $command > build/signoff/crossings.log 2>&1
 status=$?
+echo "running: $core_command"
+$core_command >> build/signoff/crossings.log 2>&1
+core_status=$?
+[ "$status" -eq 0 ] && status=$core_status
 
 # Judge the binding rows; the stretch rows gate nothing
 misses=$(grep -E "^row " build/signoff/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch)," | grep -Ec "missed|not measured")
@@ -25,9 +32,10 @@ fi
 {
     echo "# Crossings"
     echo
-    echo "Written by bench/crossings.sh (make crossings) at commit $(git describe --always --dirty), with the drawn cells (lna_input, lna_steer, lna_bias) from their extracted netlists and the other leaves from their schematics, from the command"
+    echo "Written by bench/crossings.sh (make crossings) at commit $(git describe --always --dirty), with the drawn cells (lna_input, lna_steer, lna_bias) from their joined extracted netlists and the other leaves from their schematics. The benches that ran are $benches of signoff/kaolna.toml and $core_benches of signoff/core.toml, every one with the mismatch samples of its rows, from the commands"
     echo
     echo "    $command"
+    echo "    $core_command"
     echo
     echo "| Corner | Process | vdd | Temperature | Passives |"
     echo "|---|---|---|---|---|"
