@@ -10,14 +10,59 @@ from kaolna.steps import check_code
 
 _UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 _FORMATS = {"DB", "MA", "RI"}
+_PARAMETERS = {"S", "Y", "Z", "G", "H"}
+NOISE_COLUMNS = 5
+
+
+def _read_text(path):
+    """The file's lines; refuses NUL bytes and anything that is not UTF-8."""
+    data = path.read_bytes()
+    if b"\0" in data:
+        line = data.count(b"\n", 0, data.index(b"\0")) + 1
+        raise ValueError(f"{path}:{line}: NUL byte, not a text file")
+    try:
+        return data.decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise ValueError(f"{path}:{line}: byte 0x{data[error.start]:02x} is not UTF-8 text") from None
+
+
+def _parse_options(fields, where):
+    """Unit multiplier, format and reference of an option line, any order, defaults GHz S MA R 50."""
+    options = {}
+    fields = iter(fields)
+    for field in fields:
+        if field in _UNITS:
+            key, value = "unit", _UNITS[field]
+        elif field in _FORMATS:
+            key, value = "format", field
+        elif field in _PARAMETERS:
+            if field != "S":
+                raise ValueError(f"{where}: only S parameters are supported, not {field}")
+            key, value = "parameter", field
+        elif field == "R":
+            key, value = "reference", next(fields, None)
+            try:
+                value = float(value)
+            except (TypeError, ValueError):
+                raise ValueError(f"{where}: R must be followed by its reference in ohms") from None
+            if not (np.isfinite(value) and value > 0):
+                raise ValueError(f"{where}: reference of {value:g} ohm must be positive")
+        else:
+            raise ValueError(f"{where}: unknown option {field!r}")
+        if key in options:
+            raise ValueError(f"{where}: option line gives the {key} twice")
+        options[key] = value
+    return options.get("unit", 1e9), options.get("format", "MA"), options.get("reference", 50.0)
 
 
 def _check_touchstone(path, nports):
-    """Reject what scikit-rf would accept silently or misread."""
-    option_seen = False
-    frequencies = []
+    """Parse a Touchstone 1.1 file strictly, refusing what scikit-rf would accept silently or misread."""
+    options = None
+    rows = []
+    noise = None
     width = 1 + 2 * nports * nports
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    for number, raw in enumerate(_read_text(path), start=1):
         line = raw.split("!", 1)[0].strip()
         if not line:
             continue
@@ -25,39 +70,59 @@ def _check_touchstone(path, nports):
 
         # Check the option line
         if line.startswith("#"):
-            if option_seen or frequencies:
+            if options or rows:
                 raise ValueError(f"{where}: option line repeated or after data")
-            fields = line[1:].upper().split()
-            if not fields or fields[0] not in _UNITS:
-                raise ValueError(f"{where}: option line lacks a frequency unit")
-            if "S" not in fields or not _FORMATS & set(fields):
-                raise ValueError(f"{where}: option line must give S and a format")
-            option_seen = True
+            options = _parse_options(line[1:].upper().split(), where)
             continue
         if line.startswith("["):
             raise ValueError(f"{where}: Touchstone 2.0 keywords are not supported")
-        if not option_seen:
+        if not options:
             raise ValueError(f"{where}: data before the option line")
 
-        # Check one data row
+        # Read the numbers of one row
         tokens = line.split()
-        if len(tokens) != width:
-            raise ValueError(f"{where}: {len(tokens)} columns, expected {width}")
         try:
             values = [float(token) for token in tokens]
         except ValueError:
             raise ValueError(f"{where}: non-numeric token") from None
         if not np.all(np.isfinite(values)):
             raise ValueError(f"{where}: non-finite value")
-        if frequencies and freq.at_most(values[0], frequencies[-1]):
-            raise ValueError(f"{where}: frequency does not increase")
-        frequencies.append(values[0])
+        if values[0] <= 0:
+            raise ValueError(f"{where}: frequency {tokens[0]} is not positive")
 
-    if not option_seen:
+        # Start the noise block where a two-port's frequency restarts
+        restarts = rows and freq.at_most(values[0], rows[-1][0])
+        if noise is None and restarts and nports == 2 and len(values) == NOISE_COLUMNS:
+            noise = []
+
+        # Check one noise row
+        if noise is not None:
+            if len(values) != NOISE_COLUMNS:
+                raise ValueError(f"{where}: noise row of {len(values)} columns, expected {NOISE_COLUMNS}")
+            if noise and freq.at_most(values[0], noise[-1][0]):
+                raise ValueError(f"{where}: noise frequency does not increase")
+            noise.append(values)
+            continue
+
+        # Check one data row
+        if len(values) != width:
+            raise ValueError(f"{where}: {len(values)} columns, expected {width}")
+        if restarts:
+            raise ValueError(f"{where}: frequency does not increase")
+        rows.append(values)
+
+    if not options:
         raise ValueError(f"{path}: missing option line")
-    if not frequencies:
+    if not rows:
         raise ValueError(f"{path}: no data rows")
-    return len(frequencies)
+    return options, np.array(rows), None if noise is None else np.array(noise)
+
+
+def _complex(first, second, form):
+    if form == "RI":
+        return first + 1j * second
+    magnitude = 10.0 ** (first / 20.0) if form == "DB" else first
+    return magnitude * np.exp(1j * np.deg2rad(second))
 
 
 def load_touchstone(path):
@@ -68,15 +133,21 @@ def load_touchstone(path):
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     nports = int(suffix[2])
-    count = _check_touchstone(path, nports)
+    (unit, form, reference), rows, noise = _check_touchstone(path, nports)
 
-    # Parse with scikit-rf
-    try:
-        net = skrf.Network(str(path))
-    except Exception as error:
-        raise ValueError(f"{path}: {error}") from error
-    if net.nports != nports or len(net.f) != count:
-        raise ValueError(f"{path}: scikit-rf read {len(net.f)} points of {net.nports} ports")
+    # Build the network from the checked rows
+    # scikit-rf reads the option line by position and takes a noise block that restarts
+    # at the last S frequency as S data, so it gets the parsed numbers and not the file.
+    pairs = _complex(rows[:, 1::2], rows[:, 2::2], form)
+    s = pairs.reshape(-1, nports, nports).transpose(0, 2, 1)
+    frequency = skrf.Frequency.from_f(rows[:, 0] * unit, unit="hz")
+    net = skrf.Network(frequency=frequency, s=s, z0=reference, name=path.stem)
+
+    # Add the noise parameters, Rn normalized to the reference
+    if noise is not None:
+        gamma_opt = _complex(noise[:, 2], noise[:, 3], "MA")
+        net.set_noise_a(skrf.Frequency.from_f(noise[:, 0] * unit, unit="hz"),
+                        noise[:, 1], gamma_opt, noise[:, 4] * reference)
     return net
 
 

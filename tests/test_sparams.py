@@ -45,6 +45,69 @@ def test_bad_touchstone_fails(name):
         load_touchstone(CASES / name)
 
 
+def test_options_any_order():
+    net = load_touchstone(CASES / "options_any_order.s2p")
+    assert np.allclose(net.f, [2.10e9, 2.20e9], rtol=1e-12), f"frequencies {net.f}"
+    assert np.allclose(net.z0, 50.0), f"z0 {net.z0}"
+    # Columns are S11 S21 S12 S22; scikit-rf indexes [to, from]
+    want = np.array([[[0.1 - 0.2j, 0.01 + 0.02j], [3.0 + 0.5j, 0.3 - 0.4j]],
+                     [[0.2 - 0.1j, 0.02 - 0.01j], [-2.5 + 1.0j, 0.4 - 0.3j]]])
+    assert np.allclose(net.s, want, atol=1e-12), f"S {net.s}"
+
+
+def test_options_reference_first():
+    net = load_touchstone(CASES / "options_reference_first.s1p")
+    assert np.allclose(net.f, [2.1e9, 2.2e9], rtol=1e-12), f"frequencies {net.f}"
+    assert np.allclose(net.z0, 75.0), f"z0 {net.z0}"
+    assert np.allclose(net.s[:, 0, 0], [0.2j, -0.4j], atol=1e-12), f"S11 {net.s[:, 0, 0]}"
+
+
+def test_options_defaults():
+    # A bare option line reads as GHz S MA R 50
+    net = load_touchstone(CASES / "options_defaults.s1p")
+    assert np.allclose(net.f, [2.0e9, 2.2e9], rtol=1e-12), f"frequencies {net.f}"
+    assert np.allclose(net.z0, 50.0), f"z0 {net.z0}"
+    assert np.allclose(net.s[:, 0, 0], [-0.1, 0.3j], atol=1e-12), f"S11 {net.s[:, 0, 0]}"
+
+
+def test_noise_block():
+    net = load_touchstone(CASES / "noise_block.s2p")
+    assert np.allclose(net.f, [2.10e9, 2.14e9, 2.18e9], rtol=1e-12), f"frequencies {net.f}"
+    s21 = 4.5 * np.exp(1j * np.deg2rad(110))
+    s12 = 0.03 * np.exp(1j * np.deg2rad(20))
+    assert abs(net.s[1, 1, 0] - s21) < 1e-12 and abs(net.s[1, 0, 1] - s12) < 1e-12, f"S {net.s[1]}"
+
+    # Read the noise rows back, Rn scaled by R 50
+    assert np.allclose(net.noise_freq.f, net.f, rtol=1e-12), f"noise frequencies {net.noise_freq.f}"
+    assert np.allclose(net.nfmin_db, [1.2, 1.3, 1.4], atol=1e-9), f"NFmin {net.nfmin_db}"
+    assert np.allclose(net.rn, [10.0, 12.5, 15.0], atol=1e-9), f"Rn {net.rn}"
+    gamma = np.array([0.30, 0.35, 0.40]) * np.exp(1j * np.deg2rad([45, 50, 55]))
+    assert np.allclose(net.g_opt, gamma, atol=1e-9), f"Gopt {net.g_opt}"
+
+    # Check that scikit-rf reads the same file alike
+    direct = skrf.Network(str(CASES / "noise_block.s2p"))
+    assert np.allclose(direct.s, net.s) and np.allclose(direct.nfmin_db, net.nfmin_db), "scikit-rf differs"
+
+
+def test_noise_block_from_last_frequency():
+    # A noise block may restart at the last S frequency itself
+    net = load_touchstone(CASES / "noise_same_start.s2p")
+    assert np.allclose(net.f, [2.14e9], rtol=1e-12), f"frequencies {net.f}"
+    assert np.allclose(net.noise_freq.f, [2.14e9, 2.18e9], rtol=1e-12), f"noise frequencies {net.noise_freq.f}"
+    assert abs(net.nfmin_db[0] - 1.3) < 1e-9 and abs(net.rn[0] - 12.5) < 1e-9, f"NFmin {net.nfmin_db}, Rn {net.rn}"
+
+
+@pytest.mark.parametrize("name, line, reason", [
+    ("zero_frequency.s2p", 2, "not positive"),
+    ("negative_frequency.s1p", 2, "not positive"),
+    ("not_text.s2p", 3, "NUL byte"),
+    ("not_utf8.s1p", 1, "not UTF-8"),
+])
+def test_touchstone_refusal_names_line(name, line, reason):
+    with pytest.raises(ValueError, match=rf"{name}:{line}: .*{reason}"):
+        load_touchstone(CASES / name)
+
+
 def test_spread_max_first_and_last():
     first = {0: np.array([-10.0, -20.0]), 1: np.array([-14.0, -12.0]), 2: np.array([-12.0, -15.0])}
     assert np.allclose(s11_spread_db(first), [4.0, 8.0]), f"{s11_spread_db(first)}"
