@@ -3,15 +3,17 @@
 .include $ROOT/spice/kaolna_lna.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/supplies.spice
+.param code=3
+.param gate0={code>=1 ? vdd : 0} gate1={code>=2 ? vdd : 0} gate2={code>=3 ? vdd : 0}
 
 * 50 ohm source, kept noiseless so the source term is added at 290 K in kaolna.noise
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 noisy=0
 
-* top code
-Vgc0 pin0 0 {vdd}
-Vgc1 pin1 0 {vdd}
-Vgc2 pin2 0 {vdd}
+* static code pins, top code unless code is set
+Vgc0 pin0 0 {gate0}
+Vgc1 pin1 0 {gate1}
+Vgc2 pin2 0 {gate2}
 
 .control
 set num_threads=1
@@ -21,7 +23,8 @@ option numdgt=9
 
 op
 let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
+wrdata op.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower
+wrdata pins.txt v(pin0) v(pin1) v(pin2)
 
 * gain from the source voltage
 ac lin 7 2.11G 2.17G

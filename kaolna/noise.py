@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kaolna import freq
+from kaolna import freq, steps
 from kaolna.wrdata import read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -41,3 +41,18 @@ def nf_from_folder(folder):
             and np.all(freq.same(gain["frequency"], density["frequency"]))):
         raise ValueError("noise and gain sweeps differ in frequency")
     return gain["frequency"], nf_db(density["onoise_v2hz"], gain["gain_vs"])
+
+
+def code_of_run(folder):
+    """Gain code that a noise run simulated, from its pin voltages against the on-chip vdd."""
+    pins = read_wrdata(folder / "pins.txt")
+    vdd = float(read_wrdata(folder / "op.txt")["v(vdd)"][0])
+    levels = []
+    for name in ("v(pin2)", "v(pin1)", "v(pin0)"):
+        if name not in pins:
+            raise ValueError(f"{folder / 'pins.txt'}: no {name}")
+        level = float(pins[name][0]) / vdd
+        if 0.1 < level < 0.9:
+            raise ValueError(f"{folder / 'pins.txt'}: {name} at {level:.2f} vdd is neither low nor high")
+        levels.append(int(level >= 0.9))
+    return steps.code_of_pins(*levels)

@@ -1,9 +1,14 @@
 """Noise figure tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from kaolna.noise import BOLTZMANN, nf_db
+from kaolna.noise import BOLTZMANN, code_of_run, nf_db
+from kaolna.sim import figure_count, noise_run_folder
+
+CASES = Path(__file__).parent / "cases"
 
 SOURCE_TERM = 4 * BOLTZMANN * 290.0 * 50.0
 
@@ -45,3 +50,31 @@ def test_bad_input(onoise, gain):
 def test_below_one_fails():
     with pytest.raises(ValueError):
         nf_db(0.5 * SOURCE_TERM, 1.0, source_noise_included=True)
+
+
+def test_code_from_pins():
+    assert code_of_run(CASES / "noise_code2") == 2
+
+
+def test_code_refuses_pin_between_levels():
+    with pytest.raises(ValueError, match="neither low nor high"):
+        code_of_run(CASES / "noise_pin_between")
+
+
+def test_noise_run_folder_takes_only_one(tmp_path):
+    (tmp_path / "spec" / "noise" / "tt_code_0.0").mkdir(parents=True)
+    assert noise_run_folder(tmp_path, "tt").name == "tt_code_0.0"
+    (tmp_path / "spec" / "noise" / "tt_code_1.0").mkdir()
+    with pytest.raises(SystemExit):
+        noise_run_folder(tmp_path, "tt")
+
+
+def test_figure_count_reads_values(tmp_path):
+    (tmp_path / "spec").mkdir()
+    assert figure_count(tmp_path, "nf_top") == 0
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "nf_top,tt code=0.0,11.3268,dB,schematic\n"
+        "nf_top,tt code=0.0,11.3534,dB,schematic\n"
+        "nf_top_stretch,tt code=0.0,11.3268,dB,schematic\n")
+    assert figure_count(tmp_path, "nf_top") == 2
