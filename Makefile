@@ -7,7 +7,12 @@ CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := lna_input lna_steer lna_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
-PDK_ROOT ?= /opt/pdk
+# Stop early without the kit, except for targets that do not use it
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out test clean,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set: export it as the folder that holds ihp-sg13g2)
+endif
+endif
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

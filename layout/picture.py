@@ -19,8 +19,7 @@ import klayout.lay as lay
 CELLS = ["lna_input", "lna_steer", "lna_bias"]
 WIDTH_PX = 900
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-TECH = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech")
+TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech")
 
 
 def write_gds(cell, folder):
@@ -68,6 +67,8 @@ def mark(png, text):
 
 
 def main(cells):
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("picture: PDK_ROOT is not set; export it as the folder that holds ihp-sg13g2")
     for cell in cells:
         if not os.path.exists(os.path.join(ROOT, "build", "layout", cell + ".mag")):
             sys.exit(f"picture: no build/layout/{cell}.mag; run make layout first")

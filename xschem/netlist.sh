@@ -9,7 +9,7 @@ fi
 cell=$1
 outdir=$2
 here=$(cd "$(dirname "$0")" && pwd)
-: "${PDK_ROOT:=/opt/pdk}"
+: "${PDK_ROOT:?is not set: export it as the folder that holds ihp-sg13g2}"
 
 # Check the schematic exists
 if [ ! -f "$here/$cell.sch" ]; then

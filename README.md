@@ -43,12 +43,15 @@ runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corne
 
 ## Setup and test
 
-You need ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Install the Python packages, then run the whole check:
+You need ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit, and `signoff`, the project's sign-off command. PDK_ROOT must be exported as the folder that holds ihp-sg13g2, because nothing in the project assumes a location for the kit. Without it make stops before any target that uses the kit (only `make test` and `make clean` run), and so does the CI script. Install the Python packages, then run the whole check:
 
 ```
-python3 -m pip install numpy scipy scikit-rf pytest klayout
+export PDK_ROOT=/path/to/pdk
+python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout
 make check
 ```
+
+The klayout module is used by the layout scripts, which run it under $PYTHON_EXE when that is set and under python3 otherwise. matplotlib is needed only for the datasheet plots.
 
 `make check` netlists the leaves with xschem, draws and extracts the core, runs the unit tests of the measurement package, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
