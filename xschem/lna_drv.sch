@@ -633,3 +633,96 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3180 570 0 1 {name=l_Cd2_p sig_type=std_logic lab=gd2}
 C {devices/lab_pin.sym} 3180 630 0 1 {name=l_Cd2_m sig_type=std_logic lab=vss}
+T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 660 0 0 0.3 0.3 {}
+C {devices/capa.sym} -200 800 0 0 {name=Cwgl0
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} -200 770 0 1 {name=l_Cwgl0_p sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} -200 830 0 1 {name=l_Cwgl0_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} -160 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 800 0 0 {name=Cwgd0
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 200 770 0 1 {name=l_Cwgd0_p sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 200 830 0 1 {name=l_Cwgd0_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} 240 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 800 0 0 {name=Cwgl1
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 600 770 0 1 {name=l_Cwgl1_p sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 600 830 0 1 {name=l_Cwgl1_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} 640 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 800 0 0 {name=Cwgd1
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 1000 770 0 1 {name=l_Cwgd1_p sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 1000 830 0 1 {name=l_Cwgd1_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} 1040 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 800 0 0 {name=Cwgl2
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l_Cwgl2_p sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l_Cwgl2_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} 1440 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 800 0 0 {name=Cwgd2
+m=1
+value=20f
+}
+C {devices/lab_pin.sym} 1800 770 0 1 {name=l_Cwgd2_p sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 1800 830 0 1 {name=l_Cwgd2_m sig_type=std_logic lab=vss}
+T {gate line to the array, about 200 um of metal2} 1840 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 800 0 0 {name=Cwvq
+m=1
+value=30f
+}
+C {devices/lab_pin.sym} 2200 770 0 1 {name=l_Cwvq_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2200 830 0 1 {name=l_Cwvq_m sig_type=std_logic lab=vss}
+T {quiet supply to the pull-ups and the array,
+about 300 um of metal3} 2240 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 800 0 0 {name=Cwx0
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 2600 770 0 1 {name=l_Cwx0_p sig_type=std_logic lab=x0}
+C {devices/lab_pin.sym} 2600 830 0 1 {name=l_Cwx0_m sig_type=std_logic lab=vss}
+T {inverter to its gates, about 30 um of metal1} 2640 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 800 0 0 {name=Cwx1
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 3000 770 0 1 {name=l_Cwx1_p sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 3000 830 0 1 {name=l_Cwx1_m sig_type=std_logic lab=vss}
+T {inverter to its gates, about 30 um of metal1} 3040 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 800 0 0 {name=Cwx2
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 3400 770 0 1 {name=l_Cwx2_p sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 3400 830 0 1 {name=l_Cwx2_m sig_type=std_logic lab=vss}
+T {inverter to its gates, about 30 um of metal1} 3440 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3800 800 0 0 {name=Cwt0
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 3800 770 0 1 {name=l_Cwt0_p sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 3800 830 0 1 {name=l_Cwt0_m sig_type=std_logic lab=vss}
+T {pass gate to its gates, about 30 um of metal1} 3840 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 800 0 0 {name=Cwt1
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 4200 770 0 1 {name=l_Cwt1_p sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 4200 830 0 1 {name=l_Cwt1_m sig_type=std_logic lab=vss}
+T {pass gate to its gates, about 30 um of metal1} 4240 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4600 800 0 0 {name=Cwt2
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 4600 770 0 1 {name=l_Cwt2_p sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 4600 830 0 1 {name=l_Cwt2_m sig_type=std_logic lab=vss}
+T {pass gate to its gates, about 30 um of metal1} 4640 740 0 0 0.2 0.2 {}
