@@ -15,7 +15,7 @@ Xbias ibias vg vq vbn vdd vss lna_bias
 Xbuf out rfout vbn vdd vss lna_buf
 
 * estimated loads of the top-level routes between leaves and to the pads, which no layout draws yet;
-* the leaves carry none of their own, and the drawn ones come in extracted
+* the undrawn leaves carry their inner wiring and the routes of gl*, gd*, vq and vbn
 Cwrfg rfg vss 30f
 Cwsrc src vss 20f
 Cwcasc casc vss 20f

@@ -40,18 +40,19 @@ T {Sink, 2.7 mA, Vdsat 0.25 V at ss_hot} 100 -60 0 0 0.2 0.2 {}
 T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 60 0 0 0.3 0.3 {}
 C {devices/capa.sym} -200 200 0 0 {name=Cwout
 m=1
-value=10f
+value=5f
 }
 C {devices/lab_pin.sym} -200 170 0 1 {name=l_Cwout_p sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -200 230 0 1 {name=l_Cwout_m sig_type=std_logic lab=vss}
-T {tank to the follower gate, about 100 um of metal2} -160 140 0 0 0.2 0.2 {}
+T {gate strap across Msf, about 50 um of metal2} -160 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 200 0 0 {name=Cwrfout
 m=1
-value=15f
+value=10f
 }
 C {devices/lab_pin.sym} 200 170 0 1 {name=l_Cwrfout_p sig_type=std_logic lab=rfout}
 C {devices/lab_pin.sym} 200 230 0 1 {name=l_Cwrfout_m sig_type=std_logic lab=vss}
-T {follower to the rfout pin, about 150 um of metal3} 240 140 0 0 0.2 0.2 {}
+T {Msf source and Msink drain straps,
+about 100 um of metal2} 240 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 200 0 0 {name=Cwvbn
 m=1
 value=20f
