@@ -233,6 +233,16 @@ def test_post_bias_mirror(run_in, capsys):
     lines = figures(capsys.readouterr().out)
     assert lines[0] == "mirror_error_pct = 2.09807", lines
     assert lines[1] == "i_m1_ma = 6.12588" and lines[2].startswith("casc_v = 0.46"), lines
+    assert lines[3] == "replica_margin_mv = 87", lines
+
+
+def test_post_bias_mirror_replica_in_triode(run_in, capsys):
+    # Replica cascode 40 mV above its Vdsat, under the 50 mV it must keep
+    run_in(CASES / "bias_replica_triode")
+    with pytest.raises(SystemExit) as stop:
+        post_bias_mirror.main()
+    assert "replica cascode 40.0 mV" in str(stop.value.code)
+    assert figures(capsys.readouterr().out) == []
 
 
 def test_post_bias_mirror_compliance(run_in, capsys):
