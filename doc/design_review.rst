@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix in the design and the test or run that covers it now. Every finding now has a covering test or run.
+The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix in the design and the test or run that covers it now. Every finding of the first three tables has a covering test or run.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,118 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
      - no planted fault for the model
      - The planted fault enters the rfout wire load as 2 pF instead of 20 fF, a slip that leaves every bias alone.
      - tests/faults/rfout_load_unit.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.
+
+Review of the first release
+---------------------------
+
+The first release was reviewed on a clean-clone CI run, on single benches at crossings, on scratch decks built from its extracted netlists and on its records. The second table holds the review of the revised plan (modes, the whole macro drawn, views). Findings that belong to later parts of the plan stay open here with what is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - At ff, 1.32 V, 105 °C the replica cascode sat 0.2 V into triode, M1 ran at 6.52 mA and the follower at 3.3 mA, and the benches refused the corner.
+     - blocks every row at a corner the specification covers
+     - The replica drain is held a fixed drop below vq by a common-gate loop (Md, Mcg1, Rg1), the follower reference the same way (Mcg2, Rg2), and the follower replica runs at the follower's density; doc/notes/replica-cascode-tracking.md.
+     - Every row at ff_hot; the operating-point check refuses a replica cascode under 50 mV above its Vdsat; the bias bench prints that margin (replica_margin_mv) with 20 samples at five corners.
+   * - R26
+     - At ss_hot M1 sat 38 mV above its Vdsat, and the operating-point check compared casc with 0.25 V.
+     - M1 at the edge of triode, unseen
+     - Cascode units of 18 µm / 0.3 µm, so casc rises by about 80 mV at ss_hot; M1 judged against its own Vdsat (0.1 V at rest).
+     - Operating-point check of every bench (tests/test_opcheck.py); locked row m1_headroom from the tran bench.
+   * - R27
+     - model_gain is fitted and compared on the same seven band points, so it cannot show a wrong band shape.
+     - the model misleads off the band
+     - Still to come with the model of all eight patterns: fit on one grid, compare on another from 1920 to 2400 MHz.
+     - Listed in signoff/pending.
+   * - R28
+     - The datasheet's source column is a fixed word.
+     - a claim that cannot fail
+     - Still to come: the source read from the run's own record of each cell's netlist.
+     - Listed in signoff/pending.
+   * - R29
+     - lna_drv, lna_load and lna_buf were simulated with no wire loads.
+     - breaks the schematic rule
+     - Cw capacitors on their gate lines, vq, inner driver nodes, out, rfout and vbn, sized from an estimated length.
+     - cells.spice of every bench.
+   * - R30
+     - The logic fault was not listed as not applicable, and the rfout fault was called a unit slip.
+     - a fault list that says more than it does
+     - Still to come with the whole macro, where the rfout fault is replaced.
+     - Listed in signoff/pending.
+   * - R31
+     - make crossings ran five benches without samples.
+     - a crossing failure hides
+     - bench/crossings.sh runs gain, sp, noise, power, startup, tran and model of signoff/kaolna.toml and input, steer and bias of signoff/core.toml, with the rows' samples, and names them in runs/crossings.md.
+     - runs/crossings.md.
+   * - R32
+     - The sweep record called the cubic's runaway compression, and a failed sweep wrote no record.
+     - a wrong statement
+     - Still to come with the model's stated input range.
+     - Listed in signoff/pending.
+   * - R33
+     - make sim CODE=N ran noise at code 3 only.
+     - a command does less than it says
+     - The noise bench takes the code as a parameter; kaolna/sim.py passes it and checks the pins of the run.
+     - make sim CODE=0 CORNER=tt; tests/test_noise.py.
+   * - R34
+     - README figures did not match their run's values, the resnoise figure named no run, and a missing corner printed "not run".
+     - figures that do not name their run
+     - README figures rounded from the run's values and named by run.
+     - README.
+   * - R35
+     - matplotlib was in no install line, and PDK_ROOT defaulted to a machine path.
+     - a fresh machine fails
+     - matplotlib in both install lines; PDK_ROOT taken from the environment, with an error when unset (Makefile, .ci/run, xschem/netlist.sh, layout/picture.py).
+     - .ci/run on a clean clone.
+   * - R36
+     - The model decodes any pattern with gc2 high as code 3.
+     - the model disagrees with the datasheet
+     - Still to come with the model of all eight patterns.
+     - Listed in signoff/pending.
+   * - R37
+     - Valid Touchstone 1.1 files were refused and a negative frequency or a non-text file was not.
+     - wrong figures or a crash
+     - The reader follows Touchstone 1.1 (option fields in any order, defaults, R, a noise block) and refuses a zero or negative frequency and a file that is not text.
+     - tests/test_sparams.py, one case a file in tests/cases/.
+   * - R38
+     - Probes by instance name break on a flat extracted core.
+     - every row fails once the core is extracted whole
+     - layout/join.py names every joined device after its schematic instance (XM1a, XMrc, XMsf), so the probes hold on the drawn cells; the whole core is still to come.
+     - Every bench on the joined netlists; tests/test_join.py.
+   * - R39
+     - Schematic-only faults no longer reach a drawn cell's simulation.
+     - the faults check fails
+     - Still to come with the whole macro drawn.
+     - Listed in signoff/pending.
+   * - R40
+     - A second-order band-pass misses the circuit by 0.58 dB off the band.
+     - model_gain would fail on a held-out grid
+     - Still to come with the model of all eight patterns.
+     - Listed in signoff/pending.
+   * - R41
+     - No unit width at L = 0.3 µm gives both VGS of 0.72 V at ss_hot and r_o of 28·Z_T.
+     - m1_headroom or the steps fail
+     - Units of 18 µm / 0.3 µm. Units at L = 0.5 µm were tried and lost about 0.3 dB of gain_range to their drain-source capacitance at code 0; the 18 µm units keep the steps at 5.59 to 6.61 dB on the schematic leaves, so the r_o budget of 28·Z_T is dropped for the measured steps.
+     - gain_step, gain_range, steer_step, m1_headroom.
+   * - R42
+     - Five corners push CI past 30 minutes.
+     - misses the CI aim
+     - Every drawn cell is simulated from a netlist whose fingers are joined into the schematic's instances (layout/join.py), which cut the tran run at tt from 436 to 151 s.
+     - CI time of each landing.
+   * - R43
+     - A smaller Lg alone cannot bring NF to 3 dB.
+     - the stretch row's lever was wrong
+     - Cex 15 µm with Lg 9.9 nH raises the input network's Q; doc/notes/noise-figure-stretch.md lists the attempts.
+     - nf_top_stretch at every corner.
+   * - R44
+     - A 75 µm gate-line capacitor is 9.92 Ω at 2110 MHz at bcs.
+     - the lna_drv row would have no margin
+     - Still to come with lna_drv drawn and its block row.
+     - Listed in signoff/pending.

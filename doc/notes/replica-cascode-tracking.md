@@ -1,0 +1,19 @@
+# Replica cascode out of saturation at ff_hot
+
+At ff, 1.32 V, 105 °C the replica cascode Mrc sat at Vds 0.24 V against its own Vdsat of 0.44 V. The replica drain then ran 94 mV below casc, so the replica's DIBL set M1 at 6.52 mA and the follower at 3.3 mA, and every bench refused the corner.
+
+Cause: Mrc's drain nd was vg plus a resistor drop (R1 times a bleed whose gate came from a divider of vq). The window for nd follows vq with a slope of one, about vq − 0.29 V at every corner (0.79 V at ss, 1.05 V at ff), while vg moves the other way over the corners. A bleed that grows with vq followed the window by about half of that, and no sizing of the divider, the bleed or R1 kept both Mrc and the PMOS source Mprep saturated at all five corners (the best of 27 sizings tried left Mrc 40 mV into triode at ff_hot or Mprep 70 mV into triode at ss_hot).
+
+Fix: nd is held a fixed drop below vq by a common-gate loop. A reference branch (Rs, the PMOS diode Md and the sink Mnr mirrored from the bench current) sets vcg, and the PMOS common-gate device Mcg1 on vcg passes the excess of Mprep's current into vg, where Rg1 turns it into the replica's gate voltage. nd therefore sits at vq minus the drop across Rs, whatever vg does, and the replica still carries exactly Mprep's current less the 15 to 20 µA in Rg1. Cff from nd to vg keeps the high-frequency diode path of the old loop, so the loop stays stable, and the startup bench settles at every corner. The follower reference does the same with Mcg2 and Rg2, and its follower replica Mbf is widened to the follower's density (21.3 µm at 0.2 mA against 320 µm at 3 mA, 9.2 against 9.4 µA/µm).
+
+Operating point on the schematic leaves (trial runs at the five corners, no mismatch):
+
+| Corner | M1 | Follower | Mrc above its Vdsat | Mprep above its Vdsat | nd |
+|---|---|---|---|---|---|
+| tt | 5.98 mA | 2.94 mA | 199 mV | 50 mV | 0.99 V |
+| ss_hot | 6.01 mA | 2.84 mA | 179 mV | 30 mV | 0.86 V |
+| ss_cold | 5.74 mA | 2.77 mA | 334 mV | 16 mV | 0.93 V |
+| ff_cold | 5.95 mA | 3.06 mA | 215 mV | 60 mV | 1.12 V |
+| ff_hot | 6.21 mA | 3.14 mA | 70 mV | 68 mV | 1.06 V |
+
+The window is narrowest at ff_hot, where Mrc's own Vdsat is 0.40 V, and Mprep's margin is smallest at ss_cold. M1 stays within 4.3% of 6 mA at every corner.
