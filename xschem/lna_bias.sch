@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Loop-free replica bias} -600 -200 0 0 0.5 0.5 {}
+T {Replica bias with a drain loop} -600 -200 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -600 30 0 0 {name=p2 lab=vg}
 C {devices/ipin.sym} -600 60 0 0 {name=p3 lab=vq}
@@ -103,11 +103,9 @@ C {devices/lab_pin.sym} -180 230 0 1 {name=l_Mprep_d sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l_Mprep_g sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l_Mprep_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l_Mprep_b sig_type=std_logic lab=vdd}
-T {6.4x: 0.64 mA into the replica,
-sets M1 near 6 mA at every corner} -160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 200 0 0 {name=Mrc
 l=0.3u
-w=9.6u
+w=14.4u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -119,33 +117,6 @@ C {devices/lab_pin.sym} 80 230 0 1 {name=l_Mrc_s sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 80 200 0 1 {name=l_Mrc_b sig_type=std_logic lab=vss}
 T {Replica cascode at the units'
 density, gate on vq like the units} 100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 200 0 0 {name=R1
-w=0.5u
-l=58u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l_R1_p sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l_R1_m sig_type=std_logic lab=vg}
-T {Level shift keeps Mrc saturated,
-30 kohm times the bleed} 360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 200 0 0 {name=Mbl
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l_Mbl_d sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 560 200 0 0 {name=l_Mbl_g sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l_Mbl_s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 200 0 1 {name=l_Mbl_b sig_type=std_logic lab=vss}
-T {Bleed grows with vq, so nd
-follows vdd: 3 to 10 uA} 620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cff
 model=cap_cmim
 w=30u
@@ -155,8 +126,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 170 0 1 {name=l_Cff_p sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 840 230 0 1 {name=l_Cff_m sig_type=std_logic lab=vg}
-T {Bypasses R1 so the
-diode loop has one pole} 880 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=Mrepa
 l=0.13u
 w=2u
@@ -255,49 +224,6 @@ C {devices/lab_pin.sym} 1640 370 0 1 {name=l_Mreph_d sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1600 400 0 0 {name=l_Mreph_g sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1640 430 0 1 {name=l_Mreph_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 400 0 1 {name=l_Mreph_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -200 600 0 0 {name=Rd1
-w=0.5u
-l=170u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} -200 570 0 1 {name=l_Rd1_p sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} -200 630 0 1 {name=l_Rd1_m sig_type=std_logic lab=vbl}
-T {Divider sets the bleed gate
-at 0.575 vq, 5 uA} -160 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 600 0 0 {name=Rd2
-w=0.5u
-l=230u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 60 570 0 1 {name=l_Rd2_p sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 60 630 0 1 {name=l_Rd2_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 320 600 0 0 {name=Cnd
-model=cap_cmim
-w=70u
-l=70u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l_Cnd_p sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l_Cnd_m sig_type=std_logic lab=vss}
-T {Dominant pole of the diode loop} 360 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 600 0 0 {name=Cvbl
-model=cap_cmim
-w=20u
-l=20u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 570 0 1 {name=l_Cvbl_p sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 580 630 0 1 {name=l_Cvbl_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=Mpbn
 l=2u
 w=480u
@@ -313,7 +239,7 @@ C {devices/lab_pin.sym} -180 800 0 1 {name=l_Mpbn_b sig_type=std_logic lab=vdd}
 T {0.2 mA sink reference} -160 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 800 0 0 {name=Mbf
 l=0.13u
-w=13.3u
+w=21.3u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -323,8 +249,6 @@ C {devices/lab_pin.sym} 80 770 0 1 {name=l_Mbf_d sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l_Mbf_g sig_type=std_logic lab=vq}
 C {devices/lab_pin.sym} 80 830 0 1 {name=l_Mbf_s sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 800 0 1 {name=l_Mbf_b sig_type=std_logic lab=vss}
-T {Follower replica at its density:
-holds x at the rfout level} 100 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=Mbn
 l=0.5u
 w=15.6u
@@ -338,31 +262,6 @@ C {devices/lab_pin.sym} 300 800 0 0 {name=l_Mbn_g sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 340 830 0 1 {name=l_Mbn_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l_Mbn_b sig_type=std_logic lab=vss}
 T {Sink reference, 1/12.8 of Msink} 360 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 800 0 0 {name=R3
-w=0.5u
-l=135u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 580 770 0 1 {name=l_R3_p sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 580 830 0 1 {name=l_R3_m sig_type=std_logic lab=vbn}
-T {Level shift keeps Mbf saturated} 620 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=Mbl2
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 770 0 1 {name=l_Mbl2_d sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l_Mbl2_g sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l_Mbl2_s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l_Mbl2_b sig_type=std_logic lab=vss}
-T {Second bleed, as Mbl} 880 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=Cvbn
 model=cap_cmim
 w=30u
@@ -373,3 +272,123 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l_Cvbn_p sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1100 830 0 1 {name=l_Cvbn_m sig_type=std_logic lab=vss}
 T {Bias line decoupling} 1140 740 0 0 0.2 0.2 {}
+T {6.4x the diode: the replica's
+current and the excess into vg} -160 140 0 0 0.2 0.2 {}
+T {High-frequency diode path,
+keeps the loop stable} 880 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=Mcg1
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 230 0 1 {name=l_Mcg1_d sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l_Mcg1_g sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 340 170 0 1 {name=l_Mcg1_s sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 340 200 0 1 {name=l_Mcg1_b sig_type=std_logic lab=nd}
+T {Holds nd a |VGS| above vcg,
+bulk in its own n-well} 360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 200 0 0 {name=Rg1
+w=0.5u
+l=75u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 580 170 0 1 {name=l_Rg1_p sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l_Rg1_m sig_type=std_logic lab=vss}
+T {About 17 uA out of
+the replica loop} 620 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Cvg
+model=cap_cmim
+w=70u
+l=70u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 170 0 1 {name=l_Cvg_p sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1100 230 0 1 {name=l_Cvg_m sig_type=std_logic lab=vss}
+T {Moved from nd to vg
+with the new loop} 1140 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=Mnr
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 570 0 1 {name=l_Mnr_d sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} -220 600 0 0 {name=l_Mnr_g sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -180 630 0 1 {name=l_Mnr_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 600 0 1 {name=l_Mnr_b sig_type=std_logic lab=vss}
+T {Reference branch sink,
+about 25 uA} -160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 600 0 0 {name=Rs
+w=0.5u
+l=28u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 60 570 0 1 {name=l_Rs_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 60 630 0 1 {name=l_Rs_m sig_type=std_logic lab=va}
+T {0.29 V below vq at 25 uA} 100 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=Md
+l=0.5u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l_Md_d sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l_Md_g sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l_Md_s sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l_Md_b sig_type=std_logic lab=va}
+T {Sets vcg, next to Mcg1 and Mcg2,
+bulk in its own n-well} 360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 580 600 0 0 {name=Cvcg
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 570 0 1 {name=l_Cvcg_p sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l_Cvcg_m sig_type=std_logic lab=vss}
+T {vcg decoupling} 620 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 800 0 0 {name=Rg2
+w=0.5u
+l=200u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 580 770 0 1 {name=l_Rg2_p sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l_Rg2_m sig_type=std_logic lab=vss}
+T {Turns Mcg2's current into vbn} 620 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=Mcg2
+l=0.5u
+w=3.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l_Mcg2_d sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l_Mcg2_g sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 860 770 0 1 {name=l_Mcg2_s sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 860 800 0 1 {name=l_Mcg2_b sig_type=std_logic lab=nb}
+T {Denser than Md, so nb
+sits higher at ff_hot} 880 740 0 0 0.2 0.2 {}
+T {Follower replica at its density:
+21.3 um at 0.2 mA as 320 um at 3 mA} 100 740 0 0 0.2 0.2 {}
