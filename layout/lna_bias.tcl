@@ -10,6 +10,9 @@ set clearance 0.3
 set gap 1.0
 set cap_drop 1.6
 
+# Space between n-wells of different nets (NW.b1)
+set well_gap 1.8
+
 # PMOS array of three-finger units, d for Mpd, p for Mprep and b for Mpbn.
 # Row k is row 4 - k reversed, so all three copies have their centroid at the
 # array centre.
@@ -22,9 +25,11 @@ set pmos_rows {
 }
 set pmos_drain {d vpd p nd b nb}
 
-# NMOS row, left to right: instance, cell, drain, gate, source. The replica
-# row has a dummy at both ends, like the M1 row of lna_input.
-set nmos_row {
+# Device row, left to right: instance, cell, drain, gate, source. The replica
+# row has a dummy at both ends, like the M1 row of lna_input. The PMOS
+# devices at the right end have their bulk on their own source, so each
+# stands in its own n-well, and Md sits between Mcg1 and Mcg2.
+set device_row {
     mrc2 casc ibias ibias yref
     mref ref yref ibias vss
     mnp ref vnp ibias vss
@@ -42,25 +47,26 @@ set nmos_row {
     dummy_right dummy - - -
     mbf bf nb vq x
     mbn bn x vbn vss
-    mbl bleed vg vbl vss
-    mbl2 bleed vbn vbl vss
+    mnr sink vcg ibias vss
+    mcg1 cg1 vg vcg nd
+    md diode vcg vcg va
+    mcg2 cg2 vbn vcg nb
 }
 set local_nets {yref vnp nr x}
 
 # Resistors as series bars of equal length: name, bars, bar length, end nets
 set resistors {
     rpd 1 4 vpd vp
-    r1 2 29 nd vg
-    rd1 4 42.5 vq vbl
-    rd2 4 57.5 vbl vss
-    r3 4 33.75 nb vbn
+    rs 1 28 vq va
+    rg1 2 37.5 vg vss
+    rg2 4 50 vbn vss
 }
 
-# Tracks of the channel above the NMOS row and below it, nearest the row
+# Tracks of the channel above the device row and below it, nearest the row
 # first, and the spines on the left that join the channels and the PMOS rows
-set top_nets {local vss ibias vp nd vg nb vbn vq vbl vpd}
-set gate_nets {ibias vq vg vbn vbl vss}
-set spine_nets {vss vdd ibias vq vg vbn vbl vp vpd nd nb}
+set top_nets {local vss ibias vp nd vg nb vbn vq va vcg vpd}
+set gate_nets {ibias vq vg vbn vcg vss}
+set spine_nets {vss vdd ibias vq vg vbn vcg vp vpd nd nb}
 set port_nets {ibias vg vq vbn vdd vss}
 
 start lna_bias
@@ -70,30 +76,33 @@ set fet [list guard 1 topc 1 botc 1]
 set info [dict create]
 
 # Gate straps. With kit the generator joins the gates on metal2, with bar a
-# bar drawn here joins them over the generator's vias, and with own the vias
-# are drawn here too. From L = 0.5 um up the generator's metal2 strap comes
-# 0.15 um from the column ends, as do its via bumps on the one-finger
-# L = 4 um bleeder (M2.b).
+# bar drawn here joins them over the generator's vias.
 foreach {def type w l nf strap} {
     pmos sg13_lv_pmos 10 2 3 bar
     ref sg13_lv_nmos 8 4 4 bar
     casc sg13_lv_nmos 32 0.5 4 bar
-    rc sg13_lv_nmos 2.4 0.3 4 kit
+    rc sg13_lv_nmos 3.6 0.3 4 kit
     rep sg13_lv_nmos 2 0.13 1 kit
     dummy sg13_lv_nmos 2 0.13 2 kit
-    bf sg13_lv_nmos 6.65 0.13 2 kit
+    bf sg13_lv_nmos 10.65 0.13 2 kit
     bn sg13_lv_nmos 3.9 0.5 4 bar
-    bleed sg13_lv_nmos 0.5 4 1 own
+    sink sg13_lv_nmos 2 1 1 kit
+    cg1 sg13_lv_pmos 10 0.5 1 kit
+    diode sg13_lv_pmos 20 0.5 1 kit
+    cg2 sg13_lv_pmos 3.5 0.5 1 kit
 } {
+    # From L = 0.5 um up the generator's gate strap comes 0.15 um from the
+    # column ends, so a one-finger device gets shorter column vias (M2.b)
+    set cover [expr {$l >= 0.5 && $strap eq "kit" ? 90 : 100}]
     device lna_bias_$def $type w $w l $l nf $nf conn_gates [expr {$strap eq "kit"}] \
-        viagate [expr {$strap eq "own" ? 0 : 100}] {*}$fet
-    dict set info $def [dict create terms [terminals lna_bias_$def] nf $nf w $w strap $strap]
+        viasrc $cover viadrn $cover {*}$fet
+    dict set info $def [dict create terms [terminals lna_bias_$def] nf $nf w $w cover $cover type $type]
 }
 foreach {name bars length first last} $resistors {
     dict set info $name [dict create terms [marked_resistor lna_bias_$name rppd \
         w 0.5 l $length nx $bars bar 0]]
 }
-foreach {def side} {cnd 70 cff 30 cvbn 30 cvbl 20} {
+foreach {def side} {cvg 70 cff 30 cvbn 30 cvcg 20} {
     device lna_bias_$def cap_cmim w $side l $side wmax $side lmax $side
     dict set info $def [dict create terms [terminals lna_bias_$def]]
 }
@@ -160,7 +169,9 @@ proc riser {x yc sd_half key} {
 # Via2 strips on every column and a riser from each to its net's track
 proc wire_columns {def xc yc drain_key source_key} {
     global info
-    set sd_half [expr {max([dict get $info $def w] / 2.0 - 0.35, 0.1)}]
+    set half_w [expr {[dict get $info $def w] / 2.0}]
+    set cover [expr {[dict get $info $def cover] / 100.0}]
+    set sd_half [expr {max(min($half_w - 0.35, $cover * $half_w - 0.2), 0.1)}]
     set i 0
     foreach offset [column_offsets $def] {
         set x [expr {$xc + $offset}]
@@ -184,15 +195,6 @@ proc gate_feed {def xc yc key} {
     set gate_y [lindex $gates 0 1]
     set bump_x [expr {([lindex $gates end 0] - [lindex $gates 0 0]) / 2.0 + 0.16}]
     foreach sign {1 -1} {
-        if {[dict get $info $def strap] eq "own"} {
-            foreach gate $gates {
-                set x [expr {$xc + [lindex $gate 0]}]
-                set y [expr {$yc + $sign * $gate_y}]
-                rect metal1 [expr {$x - 0.2}] [expr {$y - 0.105}] [expr {$x + 0.2}] [expr {$y + 0.105}]
-                via via1 $x $y
-                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-            }
-        }
         set y1 [expr {$yc + $sign * ($gate_y + 0.05)}]
         set y2 [expr {$yc + $sign * ($gate_y + 0.45)}]
         rect metal2 [expr {$xc - $bump_x}] [expr {min($y1, $y2)}] [expr {$xc + $bump_x}] [expr {max($y1, $y2)}]
@@ -239,9 +241,9 @@ foreach net [lreverse $gate_nets] {
 }
 set row_bottom [expr {$y - $line_pitch + $line_w / 2.0 + $clearance}]
 
-puts "lna_bias: placing the NMOS row"
+puts "lna_bias: placing the device row"
 set row_high 0.0
-foreach {name def drain gate source} $nmos_row {
+foreach {name def drain gate source} $device_row {
     set row_high [expr {max($row_high, 2 * [lindex [half $def] 1])}]
 }
 set row_top [expr {$row_bottom + $row_high - $ring_margin}]
@@ -257,13 +259,25 @@ foreach net $local_nets {
 }
 
 set x $row_left
-foreach {name def drain gate source} $nmos_row {
+foreach {name def drain gate source} $device_row {
+    set pmos [expr {[dict get $info $def type] eq "sg13_lv_pmos"}]
+    if {$pmos} {
+        set x [expr {$x + $well_gap}]
+    }
     lassign [half $def] half_x
     lassign [ring $def] ring_x ring_y
     set xc [grid [expr {$x + $half_x}]]
     set yc [expr {$row_top - $ring_y}]
     place lna_bias_$def $name $xc $yc
     set x [expr {$xc + $half_x}]
+    if {!$pmos} {
+        set nmos_right $x
+    } else {
+        # Tie the well ring to the source column
+        set column [lindex [column_offsets $def] 1]
+        set sd_half [expr {[dict get $info $def w] / 2.0 - 0.35}]
+        rect metal1 [expr {$xc + $column}] [expr {$yc - $sd_half}] [expr {$xc + $ring_x}] [expr {$yc + $sd_half}]
+    }
     if {$def eq "dummy"} {
         # Tie every dummy terminal to its ring
         rect metal1 [expr {$xc - $ring_x}] [expr {$yc - $ring_y}] \
@@ -276,7 +290,7 @@ foreach {name def drain gate source} $nmos_row {
 set row_right $x
 
 # Join the NMOS rings along their top side and tie them to vss
-rect metal1 [dict get $spine_x vss] [expr {$row_top - 0.08}] $row_right [expr {$row_top + 0.08}]
+rect metal1 [dict get $spine_x vss] [expr {$row_top - 0.08}] $nmos_right [expr {$row_top + 0.08}]
 set ties [list [list vss $row_top]]
 
 # Place a MIM cap and run its plates to their tracks in a channel above
@@ -302,10 +316,11 @@ proc cap {def xc yc channel top_net bottom_net side stack_dx tab_dx} {
     reach "$channel $top_net" $xs
 }
 
-puts "lna_bias: placing Cvbl under the NMOS row and Cvbn beside it"
-set plate [lindex [ring cvbl] 0]
-cap cvbl [expr {$row_right - $plate}] [expr {$row_bottom + 2 * $cap_drop + $plate}] \
-    gate vbl vss -1 0 [expr {2.0 - $plate}]
+# Cvcg covers the mirrors at the left end, away from the vg and nd devices
+puts "lna_bias: placing Cvcg over the device row and Cvbn beside it"
+set plate [lindex [ring cvcg] 0]
+cap cvcg [expr {$row_left + $plate}] [expr {$row_bottom + 2 * $cap_drop + $plate}] \
+    gate vcg vss -1 0 [expr {2.0 - $plate}]
 set plate [lindex [ring cvbn] 0]
 set xc [expr {$row_right + $gap + $plate}]
 cap cvbn $xc [expr {$channel_bottom - 2 * $cap_drop - $plate}] top vbn vss 1 4.0 [expr {$plate - 2.0}]
@@ -347,9 +362,9 @@ set ring_y [expr {$band_bottom + $ring_margin}]
 rect metal1 [dict get $spine_x vss] [expr {$ring_y - 0.08}] [expr {$x - $gap}] [expr {$ring_y + 0.08}]
 lappend ties [list vss $ring_y]
 
-puts "lna_bias: placing Cnd and Cff"
+puts "lna_bias: placing Cvg and Cff"
 set band_top $band_bottom
-foreach {def top_net bottom_net} {cnd nd vss cff nd vg} {
+foreach {def top_net bottom_net} {cvg vg vss cff nd vg} {
     set plate [lindex [ring $def] 0]
     set xc [expr {$x + $plate}]
     set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
