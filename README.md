@@ -10,7 +10,7 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
        │               │ casc        (fixed leg and legs of 1, 2 and 4 units)
  rfin ── Lg (Q=10) ── rfg ── lna_input (M1, Cdc, Rb) ── src ── Ls (Q=10) ── vss
                                     │ vg
- ibias ── lna_bias ── vg, vbn        (replica bias, no loop)
+ ibias ── lna_bias ── vg, vbn        (replica bias, drain loop)
  gc0 gc1 gc2 ── lna_drv ── gl0 gd0 gl1 gd1 gl2 gd2, vq (quiet copy of vdd)
 ```
 
@@ -122,17 +122,17 @@ Note that the kit's model card scales the outer fringe capacitance of a MOS inst
 |---|---|---|
 | lna_input | 84 | 9 |
 | lna_steer | 72 | 33 |
-| lna_bias | 265 | 21 |
+| lna_bias | 267 | 23 |
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
 | lna_input | 134.2 × 41.2 µm | no violation | match |
 | lna_steer | 59.4 × 23.0 µm | no violation | match |
-| lna_bias | 146.2 × 205.5 µm | no violation | match |
+| lna_bias | 147.8 × 206.3 µm | no violation | match |
 
 In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png, doc/lna_steer.png and doc/lna_bias.png are written by layout/picture.py.
 
-In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (R1 in two bars, Rd1, Rd2 and R3 in four), which LVS merges back into the schematic's resistors. In simulation every extra bar end adds about 70 Ω, which is 0.5% on Rd1.
+In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The loop's PMOS devices Mcg1, Md and Mcg2 stand side by side at the right end of that row, each in its own n-well tied to its source, so that the |VGS| of Md and of each common-gate device track. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (Rg1 in two bars and Rg2 in four), which LVS merges back into the schematic's resistors. In simulation every extra bar end adds about 70 Ω, which is under 0.5% on Rg1 and Rg2.
 
 The macro spice/kaolna_lna.spice still carries five small capacitors (Cw*) for the top-level routes between the leaves and to the pads, which no layout draws yet. The leaves carry no estimate of their own.
 
