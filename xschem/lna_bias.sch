@@ -392,3 +392,17 @@ T {Denser than Md, so nb
 sits higher at ff_hot} 880 740 0 0 0.2 0.2 {}
 T {Follower replica at its density:
 21.3 um at 0.2 mA as 320 um at 3 mA} 100 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 800 0 0 {name=Rx
+w=0.5u
+l=45u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1360 770 0 1 {name=l_Rx_p sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1360 830 0 1 {name=l_Rx_m sig_type=std_logic lab=vss}
+T {Load replica, 15 times the mixer's 2 kohm,
+so Mbn carries the follower's load share and
+the follower current no longer tracks rfout} 1400 740 0 0 0.2 0.2 {}
