@@ -60,7 +60,13 @@ set resistors {
     rs 1 28 vq va
     rg1 2 37.5 vg vss
     rg2 4 50 vbn vss
+    rx 2 22.5 x vss
 }
+
+# Band above the channel, left to right. Rx stands between Cvg and Cff, over
+# Mbf and Mbn, to keep x short.
+set band {rpd rs rg1 rg2 cvg rx cff}
+set cap_nets {cvg {vg vss} cff {nd vg}}
 
 # Tracks of the channel above the device row and below it, nearest the row
 # first, and the spines on the left that join the channels and the PMOS rows
@@ -100,7 +106,7 @@ foreach {def type w l nf strap} {
 }
 foreach {name bars length first last} $resistors {
     dict set info $name [dict create terms [marked_resistor lna_bias_$name rppd \
-        w 0.5 l $length nx $bars bar 0]]
+        w 0.5 l $length nx $bars bar 0] bars $bars ends [list $first $last]]
 }
 foreach {def side} {cvg 70 cff 30 cvbn 30 cvcg 20} {
     device lna_bias_$def cap_cmim w $side l $side wmax $side lmax $side
@@ -325,16 +331,31 @@ set plate [lindex [ring cvbn] 0]
 set xc [expr {$row_right + $gap + $plate}]
 cap cvbn $xc [expr {$channel_bottom - 2 * $cap_drop - $plate}] top vbn vss 1 4.0 [expr {$plate - 2.0}]
 
-puts "lna_bias: placing the resistors"
+puts "lna_bias: placing the resistors, Cvg and Cff"
 set band_bottom [expr {$channel_top + $clearance}]
+set band_top $band_bottom
 set x $row_left
-foreach {name bars length first last} $resistors {
+foreach name $band {
+    if {[dict exists $cap_nets $name]} {
+        lassign [dict get $cap_nets $name] top_net bottom_net
+        set plate [lindex [ring $name] 0]
+        set xc [expr {$x + $plate}]
+        set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
+        cap $name $xc $yc top $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
+        set x [expr {$xc + $plate + $gap}]
+        set band_top [expr {max($band_top, $yc + $plate)}]
+        continue
+    }
+    set bars [dict get $info $name bars]
+    lassign [dict get $info $name ends] first last
     set terms [dict get $info $name terms]
     lassign [half $name] half_x half_y
     set xc [grid [expr {$x + $half_x}]]
     set yc [grid [expr {$band_bottom + $half_y}]]
     place lna_bias_$name $name $xc $yc
     set x [expr {$xc + $half_x + $gap}]
+    set resistors_right [expr {$xc + $half_x}]
+    set band_top [expr {max($band_top, $band_bottom + 2 * $half_y)}]
     if {$bars == 1} {
         lassign [lindex [dict get $terms R2] 0] bx by
         lassign [lindex [dict get $terms R1] 0] tx ty
@@ -359,22 +380,8 @@ foreach {name bars length first last} $resistors {
 
 # Join the resistor rings along their bottom side and tie them to vss
 set ring_y [expr {$band_bottom + $ring_margin}]
-rect metal1 [dict get $spine_x vss] [expr {$ring_y - 0.08}] [expr {$x - $gap}] [expr {$ring_y + 0.08}]
+rect metal1 [dict get $spine_x vss] [expr {$ring_y - 0.08}] $resistors_right [expr {$ring_y + 0.08}]
 lappend ties [list vss $ring_y]
-
-puts "lna_bias: placing Cvg and Cff"
-set band_top $band_bottom
-foreach {def top_net bottom_net} {cvg vg vss cff nd vg} {
-    set plate [lindex [ring $def] 0]
-    set xc [expr {$x + $plate}]
-    set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
-    cap $def $xc $yc top $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
-    set x [expr {$xc + $plate + $gap}]
-    set band_top [expr {max($band_top, $yc + $plate)}]
-}
-foreach {name bars length first last} $resistors {
-    set band_top [expr {max($band_top, $band_bottom + 2 * [lindex [half $name] 1])}]
-}
 
 puts "lna_bias: placing the PMOS array"
 lassign [half pmos] pmos_half_x pmos_half_y
