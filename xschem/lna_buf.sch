@@ -26,7 +26,7 @@ T {Follower, wide so rfout stays
 above 0.4 V at ss_cold} -160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Msink
 l=0.5u
-w=203u
+w=230u
 ng=40
 m=1
 model=sg13_lv_nmos
@@ -37,7 +37,8 @@ C {devices/lab_pin.sym} 40 0 0 0 {name=l_Msink_g sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 80 30 0 1 {name=l_Msink_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l_Msink_b sig_type=std_logic lab=vss}
 T {Sink, 2.7 mA, Vdsat 0.25 V at ss_hot;
-203 um centres the follower over the corners} 100 -60 0 0 0.2 0.2 {}
+15 times the bias cell's reference, whose
+load replica Rx takes the mixer load's share} 100 -60 0 0 0.2 0.2 {}
 T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 60 0 0 0.3 0.3 {}
 C {devices/capa.sym} -200 200 0 0 {name=Cwout
 m=1
