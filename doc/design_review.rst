@@ -180,8 +180,8 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
    * - X4
      - No circuit slip that keeps the operating point moved the model rows: the model is refitted to whatever circuit it is given, and iip3_top has 8 dB of margin at the worst corner.
      - no planted fault for the model
-     - The planted fault enters the rfout wire load as 2 pF instead of 20 fF, a slip that leaves every bias alone.
-     - tests/faults/rfout_load_unit.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.
+     - The planted fault enters the rfout wire load as 700 fF instead of 20 fF (2 pF until the noise-figure redesign raised the gain), a slip that leaves every bias alone.
+     - tests/faults/rfout_load_700f.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.
 
 Review of the first release
 ---------------------------

@@ -24,4 +24,16 @@ Each slip was applied in a trial copy of the commit named (a range where the rec
 
 ## Fix
 
-The planted fault is the last slip. The follower drives the 2 pF (67 Ω at 2.14 GHz) as a transconductor, so its current swings by its whole bias at a small input, and iip3_top fails at every corner while the operating point is unchanged.
+The planted fault was the last slip. The follower drives the 2 pF (67 Ω at 2.14 GHz) as a transconductor, so its current swings by its whole bias at a small input, and iip3_top fails at every corner while the operating point is unchanged.
+
+## After the noise-figure redesign
+
+With Cex 15 µm the top gain rose by about 3 dB and iip3_top fell to about −7.4 dBm at ss_hot, so the 2 pF slip pushed the top code out of its cubic region: at tt the IM3 slope read 3.30 dB/dB and the bench gave no figure, which the faults check counts as an error. Trial runs of the model bench at the five corners on commit e26e184, with the follower sink and its load replica in place:
+
+| Slip | Result |
+|---|---|
+| rfout wire load entered as 1 pF | no figure at tt (IM3 slope 3.24) and at ss_hot (IM3 changes sign) |
+| rfout wire load entered as 500 fF | −12.77 dBm at ss_cold, the other corners met (−11.04 dBm at best) |
+| rfout wire load entered as 700 fF | −12.59 to −14.56 dBm, every corner missed, IM3 slopes within 3.0 ± 0.2 |
+
+The planted fault is now the 700 fF slip (tests/faults/rfout_load_700f.patch), a wire load 35 times too large. It is a slip in a capacitor that the whole-macro layout will remove, so it has to be replaced once the routes are drawn.
