@@ -13,7 +13,7 @@ ifneq ($(filter-out test clean,$(or $(MAKECMDGOALS),all)),)
 $(error PDK_ROOT is not set: export it as the folder that holds ihp-sg13g2)
 endif
 endif
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings extraction clean

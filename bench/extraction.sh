@@ -36,7 +36,7 @@ run "Extracted, fingers joined into the schematic's instances (the signed-off ne
 run "Extracted, Magic's netlist of lna_input with 80 one-finger M1 devices" \
     signoff sim build/extraction/magic.toml noise --corner tt,ss_hot -j 2 --out build/extraction/magic
 run "Supply bench on the extracted core" \
-    signoff sim signoff/kaolna.toml supply --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/extraction/supply
+    signoff sim signoff/kaolna.toml supply --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/extraction/supply
 
 # Record the commands and figures
 {

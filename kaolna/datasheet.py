@@ -14,7 +14,7 @@ from kaolna import freq, noise
 from kaolna.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 CODES = {3: 7, 2: 3, 1: 1, 0: 0}
 BAND = (2.11e9, 2.17e9)
 MARK = re.compile(r"<!-- (\w+) -->")

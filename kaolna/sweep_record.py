@@ -8,7 +8,7 @@ from pathlib import Path
 from kaolna import steps
 from kaolna.model import LEVELS
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LIMIT_DBM = -12.0
 OUT = Path("build/signoff/iip3-sweep")
 RECORD = Path("runs/iip3-sweep.md")

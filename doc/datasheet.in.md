@@ -30,7 +30,7 @@ Each leg turns its new path on before it turns the old one off, so the cascode n
 
 ## Performance
 
-Every row of the specification is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row leaves out: power and function_typical are specified at tt alone, and the core rows steer_step and bias_mirror run their samples at tt alone. The source column says which netlist made the figure: "extracted core" means lna_input, lna_steer and lna_bias from their extracted layouts (lna_input with its RF transistor model back on every M1 instance) and the other leaves from their schematics. "model" means the Verilog-A model, whose parameters are fitted to the transistors at that corner.
+Every row of the specification is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row leaves out: power and function_typical are specified at tt alone. The source column says which netlist made the figure: "extracted core" means lna_input, lna_steer and lna_bias from their extracted layouts with each device's fingers joined (lna_input with its RF transistor model back on every M1 instance) and the other leaves from their schematics with estimated wire loads. "model" means the Verilog-A model, whose parameters are fitted to the transistors at that corner.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -38,6 +38,7 @@ Every row of the specification is given at each corner below, from the whole `si
 | ss_hot | slow | 1.08 V | 105 °C | worst case |
 | ss_cold | slow | 1.08 V | −40 °C | worst case |
 | ff_cold | fast | 1.32 V | −40 °C | best case |
+| ff_hot | fast | 1.32 V | 105 °C | best case |
 
 <!-- rows -->
 
