@@ -236,20 +236,16 @@ def test_post_bias_mirror(run_in, capsys):
     assert lines[3] == "replica_margin_mv = 87", lines
 
 
-def test_post_bias_mirror_replica_in_triode(run_in, capsys):
+@pytest.mark.parametrize("case, reason", [
     # Replica cascode 40 mV above its Vdsat, under the 50 mV it must keep
-    run_in(CASES / "bias_replica_triode")
+    ("bias_replica_triode", "replica cascode 40.0 mV"),
+    ("bias_compliance", "ibias pin 1.050 V"),
+])
+def test_post_bias_mirror_refuses(run_in, capsys, case, reason):
+    run_in(CASES / case)
     with pytest.raises(SystemExit) as stop:
         post_bias_mirror.main()
-    assert "replica cascode 40.0 mV" in str(stop.value.code)
-    assert figures(capsys.readouterr().out) == []
-
-
-def test_post_bias_mirror_compliance(run_in, capsys):
-    run_in(CASES / "bias_compliance")
-    with pytest.raises(SystemExit) as stop:
-        post_bias_mirror.main()
-    assert "ibias pin 1.050 V" in str(stop.value.code)
+    assert reason in str(stop.value.code)
     assert figures(capsys.readouterr().out) == []
 
 

@@ -16,30 +16,45 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Every row of the specification is met at every corner (tt, ss_hot, ss_cold, ff_cold) on the drawn core. lna_input, lna_steer and lna_bias are simulated from their extracted layouts, lna_input with its RF transistor model back on every M1 instance, and lna_drv, lna_load and lna_buf from their schematics. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` that `make datasheet` ran on commit b9d133e, whose last line was SIGNOFF PASS with every row met and all three planted faults caught. CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
+Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) on the drawn core, and so is the noise-figure stretch row. lna_input, lna_steer and lna_bias are simulated from their extracted layouts with each device's fingers joined (lna_input with its RF transistor model back on every M1 instance), and lna_drv, lna_load and lna_buf from their schematics with estimated wire loads. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` on commit 483aaee, whose last line was SIGNOFF PASS with every row met and all three planted faults caught. CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 18.43 dB | ss_hot | extracted core |
-| gain_step | 4.5 to 7.5 dB | 5.72 to 6.54 dB | ff_cold sample 5 | extracted core |
-| gain_range | 16 to 20 dB | 17.58 to 18.22 dB | ss_hot sample 7 | extracted core |
-| s11 | at most −10 dB | −14.48 dB | ss_hot | extracted core |
-| s11_spread (stretch) | at most 1 dB | 1.65 dB, missed | tt | extracted core |
-| stability | μ at least 1 | 1.520 | ss_hot | extracted core |
-| nf_top | at most 4.5 dB | 3.45 dB | ss_hot | extracted core |
-| nf_top_stretch | at most 3 dB | 3.45 dB, missed | ss_hot | extracted core |
-| iip3_top | at least −12 dBm | −4.39 dBm | ss_hot | model |
-| model_gain | at most 0.5 dB | 0.047 dB | ss_hot | model |
-| power | at most 14 mW | 12.27 mW | tt | extracted core |
-| startup | at least 5 mA | 5.89 mA | ss_cold | extracted core |
-| function_typical | at most 1.5 dB | 0.34 dB | tt | extracted core |
-| function_corners | at most 1.5 dB | 0.47 dB | ff_cold | extracted core |
+| gain_top | at least 16 dB | 21.65 dB | ss_hot | extracted core |
+| gain_step | 4.5 to 7.5 dB | 5.65 to 6.65 dB | ff_cold sample 10 | extracted core |
+| gain_range | 16 to 20 dB | 17.27 to 18.29 dB | ss_hot sample 13 | extracted core |
+| s11 | at most −10 dB | −14.83 dB | ff_cold | extracted core |
+| s11_spread (stretch) | at most 1 dB | 3.79 dB, missed | tt | extracted core |
+| stability | μ at least 1 | 1.503 | ss_hot | extracted core |
+| nf_top | at most 4.5 dB | 2.49 dB | ss_hot | extracted core |
+| nf_top_stretch | at most 3 dB | 2.49 dB | ss_hot | extracted core |
+| iip3_top | at least −12 dBm | −7.53 dBm | ff_hot | model |
+| model_gain | at most 0.5 dB | 0.054 dB | ss_hot | model |
+| power | at most 14 mW | 12.07 mW | tt | extracted core |
+| startup | at least 5 mA | 5.76 mA | ss_cold | extracted core |
+| m1_headroom | at least 50 mV | 96.9 mV | ss_hot | extracted core |
+| function_typical | at most 1.5 dB | 0.28 dB | tt | extracted core |
+| function_corners | at most 1.5 dB | 0.52 dB | ff_cold | extracted core |
 
-The two stretch rows gate nothing. The S11 spread is large in dB only where S11 is deep (−22 to −26 dB at tt), and the noise figure misses 3 dB only at ss_hot, where the slow devices and the hot coil losses meet (1.75 to 2.40 dB at the other corners).
+The two stretch rows gate nothing. The noise figure is 1.50 to 2.49 dB over the five corners. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md): in code 3 no unit dumps, so the cascode node, and through M1's Cgd the input, differs from the other codes by 2 to 4 Ω of reactance, and where S11 is deep (−20 to −28 dB at tt) that is several dB. It is 0.77 dB at ss_hot and 3.5 to 3.8 dB at tt, ff_cold and ff_hot.
 
-The drawn cells are also judged alone in `signoff run signoff/core.toml`, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −13.30 dB at ss_hot, steer_step 5.77 to 6.49 dB and bias_mirror 6.54% over 20 samples at tt.
+signoff prints every row "met on the schematic" because lna_drv, lna_load and lna_buf have no layout yet. The row's source column above, and the header of each run's cells.spice, say which cells came from which extraction.
 
-runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code, pass), runs/crossings.md (every short bench at five corners that the sign-off corners leave out, pass), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
+At rest, at code 3, the operating point of the same run is:
+
+| Corner | M1 | Follower | Supply | M1 above its Vdsat | Replica cascode above its Vdsat |
+|---|---|---|---|---|---|
+| tt | 6.00 mA | 3.01 mA | 10.06 mA | 310 mV | 199 mV |
+| ss_hot | 6.02 mA | 3.01 mA | 10.08 mA | 132 mV | 179 mV |
+| ss_cold | 5.76 mA | 2.98 mA | 9.77 mA | 170 mV | 333 mV |
+| ff_cold | 5.97 mA | 2.99 mA | 10.02 mA | 479 mV | 215 mV |
+| ff_hot | 6.23 mA | 3.04 mA | 10.36 mA | 440 mV | 69 mV |
+
+The supply current includes the 100 µA bench current. At tt the bias branches draw 1.06 mA of it (10.06 mA less M1 and the follower), which is more than the 0.4 mA of the power budget because the replica runs at a tenth of M1's current; power is still 12.07 mW against the 13.3 mW that the budget allows once M1's noise is paid for. Over the 20 samples of the gain bench, M1 stays within 5.42 to 6.46 mA and the follower within 2.86 to 3.09 mA, and the replica cascode keeps at least 62 mV above its Vdsat at ff_hot.
+
+The drawn cells are also judged alone in `signoff run signoff/core.toml` on the same commit, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.80% worst (ss_cold sample 17), both over 20 samples at every corner. The bias bench's replica cascode keeps at least 54.1 mV above its Vdsat over all its samples (ff_hot).
+
+runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code), runs/crossings.md (every bench that judges a row, at the five crossings that the sign-off corners leave out, with the rows' samples), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
 
 ## Setup and test
 
@@ -85,7 +100,7 @@ The Verilog-A module `kaolna_lna_model` in model/kaolna_lna.va stands in for the
 | vth | pin threshold (V), half of vdd |
 | fref | frequency (Hz) at which the linear gain is exactly a1 |
 
-`make model` compiles build/model/kaolna_lna.osdi with OpenVAF and runs the model bench (`signoff sim signoff/kaolna.toml model -j 3`) at the four corners. At each corner the bench runs the transistors in every code, checks the operating point, fits a1 and a3 from two tones at 2120 and 2140 MHz at two levels 5 dB apart (−40 and −35 dBm at code 3, −35 and −30 dBm below) where IM3 rises 3 ± 0.2 dB per dB, and fits the input and the band-pass from an AC run. It writes build/model/kaolna_lna_CORNER.spice, a `.model` card named `kaolna_model`, and build/model/kaolna_lna_CORNER.csv, the same table for reading. The bench then runs the model itself, and prints iip3_dbm from the model's own two-tone run at code 3 (available power from 50 Ω, through the model's Zin) and gain_error_db, the largest difference of |v(rfout)/v(rfin)| between the model and the transistors over the band and the four codes.
+`make model` compiles build/model/kaolna_lna.osdi with OpenVAF and runs the model bench (`signoff sim signoff/kaolna.toml model -j 3`) at the five corners. At each corner the bench runs the transistors in every code, checks the operating point, fits a1 and a3 from two tones at 2120 and 2140 MHz at two levels 5 dB apart (−40 and −35 dBm at code 3, −35 and −30 dBm below) where IM3 rises 3 ± 0.2 dB per dB, and fits the input and the band-pass from an AC run. It writes build/model/kaolna_lna_CORNER.spice, a `.model` card named `kaolna_model`, and build/model/kaolna_lna_CORNER.csv, the same table for reading. The bench then runs the model itself, and prints iip3_dbm from the model's own two-tone run at code 3 (available power from 50 Ω, through the model's Zin) and gain_error_db, the largest difference of |v(rfout)/v(rfin)| between the model and the transistors over the band and the four codes.
 
 You instantiate the model in ngspice as follows:
 
@@ -117,9 +132,9 @@ pre_osdi build/model/kaolna_lna.osdi
 
 ## Drawn core
 
-lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. Magic's one-finger transistors also dominate the long transients. `make pex` therefore runs layout/join.py on each drawn cell, which reads the schematic netlist and Magic's netlist and writes build/joined/CELL.spice. There the fingers of every schematic device are joined into one instance named as in the schematic (XM1a, XMrc, XMrepa), with its total width, finger count, junction areas and perimeters, and the schematic's options such as rfmode=1. Copies that share their nets and size, such as the eight M1 instances, get equal shares of the fingers in Magic's order, so that each keeps its own mismatch draw. Dummies, whose four terminals are on one net, are joined into one instance per net and size. Every other line of Magic's netlist is kept as written, every parasitic capacitor and resistor bar included. The script stops with an error and writes nothing when a finger fits no schematic device or the widths and finger counts do not add up. signoff/kaolna.toml signs the three cells off on the joined netlists through the `extracted` key, and a probe written for the schematic, such as @n.xdut.xbias.xmrc.nsg13_lv_nmos[ids], works on them too. signoff/core.toml keeps Magic's netlists, because `make pex` extracts through it and the key would make `signoff extract` hand back the joined netlist in place of Magic's.
+lna_input, lna_steer and lna_bias are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. Magic's one-finger transistors also dominate the long transients. `make pex` therefore runs layout/join.py on each drawn cell, which reads the schematic netlist and Magic's netlist and writes build/joined/CELL.spice. There the fingers of every schematic device are joined into one instance named as in the schematic (XM1a, XMrc, XMrepa), with its total width, finger count, junction areas and perimeters, and the schematic's options such as rfmode=1. Copies that share their nets and size, such as the eight M1 instances, get equal shares of the fingers in Magic's order, so that each keeps its own mismatch draw. Dummies, whose four terminals are on one net, are joined into one instance per net and size. Every other line of Magic's netlist is kept as written, every parasitic capacitor and resistor bar included. The script stops with an error and writes nothing when a finger fits no schematic device or the widths and finger counts do not add up. signoff/kaolna.toml signs the three cells off on the joined netlists through the `extracted` key, and a probe written for the schematic, such as @n.xdut.xbias.xmrc.nsg13_lv_nmos[ids], works on them too. signoff/core.toml signs the same joined netlists off. `make pex` extracts through layout/extract.toml, which lists the three cells without the `extracted` key, because with the key `signoff extract` would hand back the joined netlist in place of Magic's.
 
-Note that the kit's model card scales the outer fringe capacitance of a MOS instance by 1/ng (cfrw), so a joined instance has less gate fringe capacitance than the same fingers written one by one. On a 6 µm steering half device of two fingers at ss and 105 °C, the gate-drain overlap drops from 2.72 to 2.12 fF. At out this lifts the tank frequency slightly, and gain_top reads about 0.06 dB higher at tt and 0.12 dB higher at ss_hot than on Magic's netlist. The joined netlist models each device as the schematic does.
+Note that the kit's model card scales the outer fringe capacitance of a MOS instance by 1/ng (cfrw), so a joined instance has less gate fringe capacitance than the same fingers written one by one. On the first release's 6 µm steering half device of two fingers at ss and 105 °C, the gate-drain overlap drops from 2.72 to 2.12 fF. At out this lifts the tank frequency slightly, and gain_top reads about 0.06 dB higher at tt and 0.12 dB higher at ss_hot than on Magic's netlist. The joined netlist models each device as the schematic does.
 
 | Cell | Magic's transistors | Joined instances |
 |---|---|---|
@@ -129,15 +144,15 @@ Note that the kit's model card scales the outer fringe capacitance of a MOS inst
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
-| lna_input | 134.2 × 41.2 µm | no violation | match |
-| lna_steer | 59.4 × 23.0 µm | no violation | match |
+| lna_input | 127.2 × 41.2 µm | no violation | match |
+| lna_steer | 59.4 × 26.0 µm | no violation | match |
 | lna_bias | 147.8 × 206.3 µm | no violation | match |
 
 In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png, doc/lna_steer.png and doc/lna_bias.png are written by layout/picture.py.
 
 In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The loop's PMOS devices Mcg1, Md and Mcg2 stand side by side at the right end of that row, each in its own n-well tied to its source, so that the |VGS| of Md and of each common-gate device track. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (Rg1 and Rx in two bars and Rg2 in four), which LVS merges back into the schematic's resistors. Rx, the load replica on x, stands between Cvg and Cff just above Mbf and Mbn, so that x stays short. In simulation every extra bar end adds about 70 Ω, which is under 0.5% on Rg1, Rg2 and Rx.
 
-The macro spice/kaolna_lna.spice still carries five small capacitors (Cw*) for the top-level routes between the leaves and to the pads, which no layout draws yet. The leaves carry no estimate of their own.
+The macro spice/kaolna_lna.spice still carries five small capacitors (Cw*) for the top-level routes between the leaves and to the pads, which no layout draws yet. The three leaves that are still schematics carry their own Cw* estimates on their inner nets (gate lines, vq, driver nodes, out, rfout and vbn), sized at about 0.1 fF/µm of route.
 
 Magic does not write the EXTBlock marker of an rppd, and DRC and LVS refuse the resistor without it. The layout script therefore writes Rb's generated cell as GDS, adds the marker with layout/extblock.py, and reads the cell back read-only, so that Magic passes it on unchanged.
 
