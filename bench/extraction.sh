@@ -5,8 +5,15 @@ set -u
 out=runs/extraction.md
 mkdir -p runs build/extraction
 
-# Magic's own netlist of lna_input in place of the joined one
-sed 's#extracted = "build/joined/lna_input.spice"#extracted = "build/extracted/lna_input.spice"#' signoff/kaolna.toml \
+# Magic's own netlist of lna_input in place of the joined one. The benches probe M1's Vds and Vdsat
+# on XM1a, so its first finger takes that name; every finger shares M1's nets and so its voltages.
+awk '!done && $1 ~ /^X/ && $2 == "casc" && $3 == "g1" && $4 == "src" { $1 = "XM1a"; done = 1 } { print }' \
+    build/extracted/lna_input.spice > build/extraction/lna_input_magic.spice
+if ! grep -q '^XM1a casc g1 src' build/extraction/lna_input_magic.spice; then
+    echo "FAIL: no M1 finger found in build/extracted/lna_input.spice" >&2
+    exit 1
+fi
+sed 's#extracted = "build/joined/lna_input.spice"#extracted = "build/extraction/lna_input_magic.spice"#' signoff/kaolna.toml \
     > build/extraction/magic.toml
 if cmp -s signoff/kaolna.toml build/extraction/magic.toml; then
     echo "FAIL: signoff/kaolna.toml has no extracted key for lna_input" >&2
