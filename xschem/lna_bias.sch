@@ -314,56 +314,82 @@ C {devices/lab_pin.sym} 1100 170 0 1 {name=l_Cvg_p sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l_Cvg_m sig_type=std_logic lab=vss}
 T {Moved from nd to vg
 with the new loop} 1140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=Mnr
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 600 0 0 {name=Mpr
+l=2u
+w=24u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 630 0 1 {name=l_Mpr_d sig_type=std_logic lab=vnr}
+C {devices/lab_pin.sym} -220 600 0 0 {name=l_Mpr_g sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} -180 570 0 1 {name=l_Mpr_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 600 0 1 {name=l_Mpr_b sig_type=std_logic lab=vdd}
+T {A tenth of Mpd: 10 uA,
+flat over temperature} -160 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 600 0 0 {name=Mnd
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 570 0 1 {name=l_Mnr_d sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} -220 600 0 0 {name=l_Mnr_g sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -180 630 0 1 {name=l_Mnr_s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -180 600 0 1 {name=l_Mnr_b sig_type=std_logic lab=vss}
-T {Reference branch sink,
-about 25 uA} -160 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 600 0 0 {name=Rs
+C {devices/lab_pin.sym} 80 570 0 1 {name=l_Mnd_d sig_type=std_logic lab=vnr}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l_Mnd_g sig_type=std_logic lab=vnr}
+C {devices/lab_pin.sym} 80 630 0 1 {name=l_Mnd_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 600 0 1 {name=l_Mnd_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=Mnr
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l_Mnr_d sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l_Mnr_g sig_type=std_logic lab=vnr}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l_Mnr_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 600 0 1 {name=l_Mnr_b sig_type=std_logic lab=vss}
+T {Low density, so Mnr keeps
+saturation at vcg near 0.3 V} 100 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 600 0 0 {name=Rs
 w=0.5u
-l=28u
+l=42u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 60 570 0 1 {name=l_Rs_p sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 60 630 0 1 {name=l_Rs_m sig_type=std_logic lab=va}
-T {0.29 V below vq at 25 uA} 100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 600 0 0 {name=Md
+C {devices/lab_pin.sym} 580 570 0 1 {name=l_Rs_p sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l_Rs_m sig_type=std_logic lab=va}
+T {0.25 V below vq at 10 uA} 620 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=Md
 l=0.5u
-w=20u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 630 0 1 {name=l_Md_d sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l_Md_g sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 340 570 0 1 {name=l_Md_s sig_type=std_logic lab=va}
-C {devices/lab_pin.sym} 340 600 0 1 {name=l_Md_b sig_type=std_logic lab=va}
-T {Sets vcg, next to Mcg1 and Mcg2,
-bulk in its own n-well} 360 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 580 600 0 0 {name=Cvcg
+C {devices/lab_pin.sym} 860 630 0 1 {name=l_Md_d sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l_Md_g sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 860 570 0 1 {name=l_Md_s sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 860 600 0 1 {name=l_Md_b sig_type=std_logic lab=va}
+T {Sets vcg near Mcg1's current density,
+bulk in its own n-well} 880 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=Cvcg
 model=cap_cmim
 w=20u
 l=20u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 570 0 1 {name=l_Cvcg_p sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 580 630 0 1 {name=l_Cvcg_m sig_type=std_logic lab=vss}
-T {vcg decoupling} 620 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 570 0 1 {name=l_Cvcg_p sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 1100 630 0 1 {name=l_Cvcg_m sig_type=std_logic lab=vss}
+T {vcg decoupling} 1140 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 580 800 0 0 {name=Rg2
 w=0.5u
 l=200u
