@@ -28,7 +28,9 @@ set pmos_drain {d vpd p nd b nb}
 # Device row, left to right: instance, cell, drain, gate, source. The replica
 # row has a dummy at both ends, like the M1 row of lna_input. The PMOS
 # devices at the right end have their bulk on their own source, so each
-# stands in its own n-well, and Md sits between Mcg1 and Mcg2.
+# stands in its own n-well, and Md sits between Mcg1 and Mcg2. Every NMOS
+# device must stay left of them, because the NMOS ring strip runs along the
+# row to the last one.
 set device_row {
     mrc2 casc ibias ibias yref
     mref ref yref ibias vss
@@ -47,7 +49,9 @@ set device_row {
     dummy_right dummy - - -
     mbf bf nb vq x
     mbn bn x vbn vss
-    mnr sink vcg ibias vss
+    mnd sink vnr vnr vss
+    mnr sink vcg vnr vss
+    mpr copy vnr vp vdd
     mcg1 cg1 vg vcg nd
     md diode vcg vcg va
     mcg2 cg2 vbn vcg nb
@@ -57,7 +61,7 @@ set local_nets {yref vnp nr x}
 # Resistors as series bars of equal length: name, bars, bar length, end nets
 set resistors {
     rpd 1 4 vpd vp
-    rs 1 28 vq va
+    rs 1 42 vq va
     rg1 2 37.5 vg vss
     rg2 4 50 vbn vss
     rx 2 22.5 x vss
@@ -70,9 +74,9 @@ set cap_nets {cvg {vg vss} cff {nd vg}}
 
 # Tracks of the channel above the device row and below it, nearest the row
 # first, and the spines on the left that join the channels and the PMOS rows
-set top_nets {local vss ibias vp nd vg nb vbn vq va vcg vpd}
-set gate_nets {ibias vq vg vbn vcg vss}
-set spine_nets {vss vdd ibias vq vg vbn vcg vp vpd nd nb}
+set top_nets {local vss ibias vp nd vg nb vbn vq va vcg vpd vnr vdd}
+set gate_nets {ibias vq vg vbn vcg vss vnr vp}
+set spine_nets {vss vdd ibias vq vg vbn vcg vp vpd nd nb vnr}
 set port_nets {ibias vg vq vbn vdd vss}
 
 start lna_bias
@@ -92,9 +96,10 @@ foreach {def type w l nf strap} {
     dummy sg13_lv_nmos 2 0.13 2 kit
     bf sg13_lv_nmos 10.65 0.13 2 kit
     bn sg13_lv_nmos 3.9 0.5 4 bar
-    sink sg13_lv_nmos 2 1 1 kit
+    sink sg13_lv_nmos 4 1 1 kit
+    copy sg13_lv_pmos 8 2 3 bar
     cg1 sg13_lv_pmos 10 0.5 1 kit
-    diode sg13_lv_pmos 20 0.5 1 kit
+    diode sg13_lv_pmos 8 0.5 1 kit
     cg2 sg13_lv_pmos 3.5 0.5 1 kit
 } {
     # From L = 0.5 um up the generator's gate strap comes 0.15 um from the
@@ -279,8 +284,8 @@ foreach {name def drain gate source} $device_row {
     if {!$pmos} {
         set nmos_right $x
     } else {
-        # Tie the well ring to the source column
-        set column [lindex [column_offsets $def] 1]
+        # Tie the well ring to the source column at the right end
+        set column [lindex [column_offsets $def] end]
         set sd_half [expr {[dict get $info $def w] / 2.0 - 0.35}]
         rect metal1 [expr {$xc + $column}] [expr {$yc - $sd_half}] [expr {$xc + $ring_x}] [expr {$yc + $sd_half}]
     }
@@ -431,7 +436,7 @@ dict for {key span} $reach {
     }
     lassign $span x1 x2
     set y [dict get $tracks $key]
-    set h [expr {$net eq "vdd" ? $bus_w / 2.0 : $line_w / 2.0}]
+    set h [expr {$net eq "vdd" && $channel ne "top" ? $bus_w / 2.0 : $line_w / 2.0}]
     if {[dict exists $spine_x $net]} {
         set x1 [dict get $spine_x $net]
         via via3 $x1 $y
