@@ -125,17 +125,17 @@ Note that the kit's model card scales the outer fringe capacitance of a MOS inst
 |---|---|---|
 | lna_input | 84 | 9 |
 | lna_steer | 72 | 33 |
-| lna_bias | 267 | 23 |
+| lna_bias | 271 | 25 |
 
 | Cell | Size | DRC | LVS |
 |---|---|---|---|
 | lna_input | 134.2 × 41.2 µm | no violation | match |
 | lna_steer | 59.4 × 23.0 µm | no violation | match |
-| lna_bias | 147.8 × 206.3 µm | no violation | match |
+| lna_bias | 162.8 × 209.5 µm | no violation | match |
 
 In lna_input the eight M1 instances stand in one row between two dummies, each with its own gate feed to g1, and Rb, Cex and Cdc stand beside the row. In lna_steer the load and dump half devices form two rows, each mirror-symmetric about the array centre with a dummy at both ends, so that every leg has its centroid at the centre. The pictures doc/lna_input.png, doc/lna_steer.png and doc/lna_bias.png are written by layout/picture.py.
 
-In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The loop's PMOS devices Mcg1, Md and Mcg2 stand side by side at the right end of that row, each in its own n-well tied to its source, so that the |VGS| of Md and of each common-gate device track. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (Rg1 and Rx in two bars and Rg2 in four), which LVS merges back into the schematic's resistors. Rx, the load replica on x, stands between Cvg and Cff just above Mbf and Mbn, so that x stays short. In simulation every extra bar end adds about 70 Ω, which is under 0.5% on Rg1, Rg2 and Rx.
+In lna_bias the PMOS copies Mpd, Mprep and Mpbn are built from 75 units of three 10 µm fingers, in five rows of 15 with one orientation. The units are interdigitated, and row k is row 4 − k reversed, so each copy has its centroid at the array centre. The eight one-finger replica instances stand in one row between two dummies, as the M1 fingers do in lna_input. The mirror of the reference branch, Mnd and Mnr, stands side by side after Mbn. It is followed at the right end of the row by Mpr, the small PMOS copy that feeds Mnd, and by the loop's PMOS devices Mcg1, Md and Mcg2. Each of these PMOS devices stands in its own n-well tied to its source (vdd for Mpr), so that the |VGS| of Md and of each common-gate device track. The long rppd resistors are drawn as bars of equal length joined in series on metal2 (Rs in one bar of 42 µm, Rg1 and Rx in two bars and Rg2 in four), which LVS merges back into the schematic's resistors. Rx, the load replica on x, stands between Cvg and Cff just above Mbf and Mbn, so that x stays short. In simulation every extra bar end adds about 70 Ω, which is under 0.5% on Rg1, Rg2 and Rx.
 
 The macro spice/kaolna_lna.spice still carries five small capacitors (Cw*) for the top-level routes between the leaves and to the pads, which no layout draws yet. The leaves carry no estimate of their own.
 
