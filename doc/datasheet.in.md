@@ -88,9 +88,9 @@ The model reads only the four thermometer codes. It is judged by two rows of the
 
 | Cell | Size |
 |---|---|
-| lna_input | 134.2 × 41.2 µm |
-| lna_steer | 59.4 × 23.0 µm |
-| lna_bias | 146.2 × 205.5 µm |
+| lna_input | 127.2 × 41.2 µm |
+| lna_steer | 59.4 × 26.0 µm |
+| lna_bias | 162.8 × 209.5 µm |
 
 ![lna_input](lna_input.png)
 

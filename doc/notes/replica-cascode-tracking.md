@@ -4,7 +4,7 @@ At ff, 1.32 V, 105 °C the replica cascode Mrc sat at Vds 0.24 V against its own
 
 Cause: Mrc's drain nd was vg plus a resistor drop (R1 times a bleed whose gate came from a divider of vq). The window for nd follows vq with a slope of one, about vq − 0.29 V at every corner (0.79 V at ss, 1.05 V at ff), while vg moves the other way over the corners. A bleed that grows with vq followed the window by about half of that, and no sizing of the divider, the bleed or R1 kept both Mrc and the PMOS source Mprep saturated at all five corners (the best of 27 sizings tried left Mrc 40 mV into triode at ff_hot or Mprep 70 mV into triode at ss_hot).
 
-Fix: nd is held a fixed drop below vq by a common-gate loop. A reference branch (Rs, the PMOS diode Md and the sink Mnr mirrored from the bench current) sets vcg, and the PMOS common-gate device Mcg1 on vcg passes the excess of Mprep's current into vg, where Rg1 turns it into the replica's gate voltage. nd therefore sits at vq minus the drop across Rs, whatever vg does, and the replica still carries exactly Mprep's current less the 15 to 20 µA in Rg1. Cff from nd to vg keeps the high-frequency diode path of the old loop, so the loop stays stable, and the startup bench settles at every corner. The follower reference does the same with Mcg2 and Rg2, and its follower replica Mbf is widened to the follower's density (21.3 µm at 0.2 mA against 320 µm at 3 mA, 9.2 against 9.4 µA/µm).
+Fix: nd is held a fixed drop below vq by a common-gate loop. A reference branch (Rs, the PMOS diode Md and the sink Mnr) sets vcg, and the PMOS common-gate device Mcg1 on vcg passes the excess of Mprep's current into vg, where Rg1 turns it into the replica's gate voltage. nd therefore sits at vq minus the drop across Rs, whatever vg does, and the replica still carries exactly Mprep's current less the 15 to 20 µA in Rg1. Cff from nd to vg keeps the high-frequency diode path of the old loop, so the loop stays stable, and the startup bench settles at every corner. The follower reference does the same with Mcg2 and Rg2, and its follower replica Mbf is widened to the follower's density (21.3 µm at 0.2 mA against 320 µm at 3 mA, 9.2 against 9.4 µA/µm).
 
 At code 3, in the whole `signoff run signoff/kaolna.toml` on commit 483aaee (drawn cells extracted, the follower sink and its load replica Rx in place):
 
