@@ -21,3 +21,9 @@ The nd column and the PMOS source's margin come from op decks of the schematic l
 ## Follower current over the corners
 
 With the reference at the follower's density the follower still spread from 2.77 mA (ss_cold) to 3.14 mA (ff_hot), and one ss_cold sample fell to 2.69 mA, outside the operating-point check's 10%. Most of the spread is the mixer load's own current, rfout/2 kΩ, which runs from 0.21 mA at ss_cold to 0.44 mA at ff_hot and which the sink mirror never saw. Rx, an rppd of 45 µm from x to vss (about 15 times the 2 kΩ load, the ratio of Msink to Mbn), now draws the load's share from the reference, so the sink (Msink 230 µm) gives the follower a current that no longer follows rfout's level. The follower now stays within 2.86 to 3.09 mA over every corner and sample of the same run. Rx assumes the mixer-input load of the interface table, so a different load moves the follower's current by the difference.
+
+## Drop across Rs over temperature
+
+The first version of the loop took the reference branch's current from Mnr, an NMOS of L = 1 µm on the bench-current reference's gate, whose own length is 4 µm. Its current, and so the drop below vq, rose with temperature: 0.11 V at ss, 1.08 V, −40 °C with bcs passives against 0.27 V at ff, 1.08 V, 105 °C. `make crossings` on commit 00664e1 then refused both crossings: at ff, 1.08 V, 105 °C the replica cascode sat 40 mV above its Vdsat, and at ss, −40 °C with bcs passives the PMOS source left saturation and M1 read 5.40 mA.
+
+Fix: a small PMOS copy Mpr (24 µm / 2 µm, a tenth of Mpd) gives a 10 µA current that does not follow temperature, and Mnr mirrors it from the diode Mnd, both 4 µm / 1 µm at a low density, so Mnr stays saturated with vcg near 0.35 V. Rs is 42 µm (0.25 V at 10 µA) and Md 8 µm, near Mcg1's density. On the schematic leaves (op decks, no mismatch) the replica cascode keeps 63 mV at ff, 1.08 V, 105 °C and 84 mV at ff_hot, and M1 reads 5.64 mA at ss, −40 °C with bcs passives.
