@@ -200,7 +200,7 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R25
      - At ff, 1.32 V, 105 °C the replica cascode sat 0.2 V into triode, M1 ran at 6.52 mA and the follower at 3.3 mA, and the benches refused the corner.
      - blocks every row at a corner the specification covers
-     - The replica drain is held a fixed drop below vq by a common-gate loop (Md, Mcg1, Rg1), the follower reference the same way (Mcg2, Rg2), and the follower replica runs at the follower's density; doc/notes/replica-cascode-tracking.md.
+     - The replica drain is held a fixed drop below vq by a common-gate loop (Md, Mcg1, Rg1) whose drop comes from a temperature-flat PMOS copy (Mpr, Mnd, Mnr, Rs), the follower reference the same way (Mcg2, Rg2), and the follower replica runs at the follower's density with a replica of the mixer load (Rx); doc/notes/replica-cascode-tracking.md.
      - Every row at ff_hot; the operating-point check refuses a replica cascode under 50 mV above its Vdsat; the bias bench prints that margin (replica_margin_mv) with 20 samples at five corners.
    * - R26
      - At ss_hot M1 sat 38 mV above its Vdsat, and the operating-point check compared casc with 0.25 V.

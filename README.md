@@ -16,27 +16,27 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) on the drawn core, and so is the noise-figure stretch row. lna_input, lna_steer and lna_bias are simulated from their extracted layouts with each device's fingers joined (lna_input with its RF transistor model back on every M1 instance), and lna_drv, lna_load and lna_buf from their schematics with estimated wire loads. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` on commit 483aaee, whose last line was SIGNOFF PASS with every row met and all three planted faults caught. CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
+Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) on the drawn core, and so is the noise-figure stretch row. lna_input, lna_steer and lna_bias are simulated from their extracted layouts with each device's fingers joined (lna_input with its RF transistor model back on every M1 instance), and lna_drv, lna_load and lna_buf from their schematics with estimated wire loads. The figures below are the worst over the corners and, for gain_step and gain_range, over 20 fixed-seed mismatch samples at each corner. They come from the whole `signoff run signoff/kaolna.toml` on commit 5b815b3, whose last line was SIGNOFF PASS with every row met and all three planted faults caught. CI reruns the same rows on every landing. doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 21.65 dB | ss_hot | extracted core |
-| gain_step | 4.5 to 7.5 dB | 5.65 to 6.65 dB | ff_cold sample 10 | extracted core |
-| gain_range | 16 to 20 dB | 17.27 to 18.29 dB | ss_hot sample 13 | extracted core |
-| s11 | at most −10 dB | −14.83 dB | ff_cold | extracted core |
-| s11_spread (stretch) | at most 1 dB | 3.79 dB, missed | tt | extracted core |
-| stability | μ at least 1 | 1.503 | ss_hot | extracted core |
+| gain_top | at least 16 dB | 21.64 dB | ss_hot | extracted core |
+| gain_step | 4.5 to 7.5 dB | 5.65 to 6.66 dB | ff_cold sample 4 | extracted core |
+| gain_range | 16 to 20 dB | 17.28 to 18.29 dB | ss_hot sample 13 | extracted core |
+| s11 | at most −10 dB | −14.82 dB | ff_cold | extracted core |
+| s11_spread (stretch) | at most 1 dB | 3.82 dB, missed | tt | extracted core |
+| stability | μ at least 1 | 1.501 | ss_hot | extracted core |
 | nf_top | at most 4.5 dB | 2.49 dB | ss_hot | extracted core |
 | nf_top_stretch | at most 3 dB | 2.49 dB | ss_hot | extracted core |
-| iip3_top | at least −12 dBm | −7.53 dBm | ff_hot | model |
+| iip3_top | at least −12 dBm | −7.54 dBm | ff_hot | model |
 | model_gain | at most 0.5 dB | 0.054 dB | ss_hot | model |
-| power | at most 14 mW | 12.07 mW | tt | extracted core |
-| startup | at least 5 mA | 5.76 mA | ss_cold | extracted core |
-| m1_headroom | at least 50 mV | 96.9 mV | ss_hot | extracted core |
+| power | at most 14 mW | 12.10 mW | tt | extracted core |
+| startup | at least 5 mA | 5.84 mA | ss_cold | extracted core |
+| m1_headroom | at least 50 mV | 98.4 mV | ss_hot | extracted core |
 | function_typical | at most 1.5 dB | 0.28 dB | tt | extracted core |
 | function_corners | at most 1.5 dB | 0.52 dB | ff_cold | extracted core |
 
-The two stretch rows gate nothing. The noise figure is 1.50 to 2.49 dB over the five corners. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md): in code 3 no unit dumps, so the cascode node, and through M1's Cgd the input, differs from the other codes by 2 to 4 Ω of reactance, and where S11 is deep (−20 to −28 dB at tt) that is several dB. It is 0.77 dB at ss_hot and 3.5 to 3.8 dB at tt, ff_cold and ff_hot.
+The two stretch rows gate nothing. The noise figure is 1.50 to 2.49 dB over the five corners. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md): in code 3 no unit dumps, so the cascode node, and through M1's Cgd the input, differs from the other codes by 2 to 4 Ω of reactance, and where S11 is deep (−20 to −28 dB at tt) that is several dB. It is 0.76 dB at ss_hot, 2.31 dB at ss_cold and 3.50 to 3.82 dB at tt, ff_cold and ff_hot.
 
 signoff prints every row "met on the schematic" because lna_drv, lna_load and lna_buf have no layout yet. The row's source column above, and the header of each run's cells.spice, say which cells came from which extraction.
 
@@ -44,15 +44,15 @@ At rest, at code 3, the operating point of the same run is:
 
 | Corner | M1 | Follower | Supply | M1 above its Vdsat | Replica cascode above its Vdsat |
 |---|---|---|---|---|---|
-| tt | 6.00 mA | 3.01 mA | 10.06 mA | 310 mV | 199 mV |
-| ss_hot | 6.02 mA | 3.01 mA | 10.08 mA | 132 mV | 179 mV |
-| ss_cold | 5.76 mA | 2.98 mA | 9.77 mA | 170 mV | 333 mV |
-| ff_cold | 5.97 mA | 2.99 mA | 10.02 mA | 479 mV | 215 mV |
-| ff_hot | 6.23 mA | 3.04 mA | 10.36 mA | 440 mV | 69 mV |
+| tt | 6.01 mA | 3.01 mA | 10.08 mA | 311 mV | 192 mV |
+| ss_hot | 6.00 mA | 3.00 mA | 10.05 mA | 133 mV | 191 mV |
+| ss_cold | 5.85 mA | 3.01 mA | 9.90 mA | 167 mV | 300 mV |
+| ff_cold | 6.01 mA | 3.01 mA | 10.09 mA | 478 mV | 187 mV |
+| ff_hot | 6.21 mA | 3.03 mA | 10.33 mA | 442 mV | 83 mV |
 
-The supply current includes the 100 µA bench current. At tt the bias branches draw 1.06 mA of it (10.06 mA less M1 and the follower), which is more than the 0.4 mA of the power budget because the replica runs at a tenth of M1's current; power is still 12.07 mW against the 13.3 mW that the budget allows once M1's noise is paid for. Over the 20 samples of the gain bench, M1 stays within 5.42 to 6.46 mA and the follower within 2.86 to 3.09 mA, and the replica cascode keeps at least 62 mV above its Vdsat at ff_hot.
+The supply current includes the 100 µA bench current. At tt the bias branches draw 1.07 mA of it (10.08 mA less M1 and the follower), which is more than the 0.4 mA of the power budget because the replica runs at a tenth of M1's current; power is still 12.10 mW against the 13.3 mW that the budget allows once M1's noise is paid for. Over the 20 samples of the gain bench at every corner, M1 stays within 5.49 to 6.44 mA, the follower within 2.90 to 3.10 mA, M1 at least 124 mV above its Vdsat at rest and the replica cascode at least 65 mV above its own (both at their worst corner, ss_hot and ff_hot).
 
-The drawn cells are also judged alone in `signoff run signoff/core.toml` on the same commit, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.80% worst (ss_cold sample 17), both over 20 samples at every corner. The bias bench's replica cascode keeps at least 54.1 mV above its Vdsat over all its samples (ff_hot).
+The drawn cells are also judged alone in `signoff run signoff/core.toml` on the same commit, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.79% worst (ss_cold sample 17), both over 20 samples at every corner. The bias bench's replica cascode keeps at least 74.4 mV above its Vdsat over all its samples (ff_hot).
 
 runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code), runs/crossings.md (every bench that judges a row, at the five crossings that the sign-off corners leave out, with the rows' samples), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
 
@@ -66,7 +66,7 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout
 make check
 ```
 
-The klayout module is used by the layout scripts, which run it under $PYTHON_EXE when that is set and under python3 otherwise. matplotlib is needed only for the datasheet plots.
+The klayout module is used by the layout scripts, which run it under $PYTHON_EXE when that is set and under python3 otherwise. matplotlib is needed only for the datasheet plots (`make datasheet`), so the CI script, which does not build the datasheet, leaves it out.
 
 `make check` netlists the leaves with xschem, draws and extracts the core, runs the unit tests of the measurement package, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -14,4 +14,4 @@ Attempts, on the schematic leaves at ss_hot (trial decks, no mismatch), casc and
 
 The units at 0.5 µm have the output resistance the step budget asks for (28 times the tank impedance), but their larger drain-source capacitance feeds the off legs' signal to out at code 0, and gain_range lost 0.3 to 0.5 dB. The 18 µm / 0.3 µm units give nearly the same casc with the range of the first release, so the output-resistance budget is dropped in favour of the measured steps.
 
-Fix: units of 18 µm / 0.3 µm (half devices of 9 µm, 2 fingers), the replica cascode Mrc widened to 14.4 µm to keep the units' density, and the operating-point check judges M1 against its own Vdsat (at least 0.1 V at rest) and the replica cascode against its own (at least 50 mV). In the whole `signoff run signoff/kaolna.toml` on commit 483aaee M1 sits 132 mV above its Vdsat at ss_hot at rest and at least 96.9 mV through every code change (m1_headroom), and the steps are 5.65 to 6.65 dB over every corner and sample (5.72 to 6.54 dB in the first release).
+Fix: units of 18 µm / 0.3 µm (half devices of 9 µm, 2 fingers), the replica cascode Mrc widened to 14.4 µm to keep the units' density, and the operating-point check judges M1 against its own Vdsat (at least 0.1 V at rest) and the replica cascode against its own (at least 50 mV). In the whole `signoff run signoff/kaolna.toml` on commit 5b815b3 M1 sits 133 mV above its Vdsat at ss_hot at rest and at least 98.4 mV through every code change (m1_headroom), and the steps are 5.65 to 6.66 dB over every corner and sample (5.72 to 6.54 dB in the first release).

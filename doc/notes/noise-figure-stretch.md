@@ -15,4 +15,4 @@ Attempts, each at ss_hot on the schematic leaves (trial decks, no mismatch), the
 
 Cause: Cex in parallel with M1's Cgs lowers the input network's Q and the effective transconductance per capacitance, so a larger Cex with a smaller Lg cuts Lg's loss but leaves less voltage at M1's gate, and every later noise source counts more. The first release's Cex of 22 µm sat on the wrong side of that trade, and a smaller Lg alone could not repair it.
 
-Fix: Cex 15 µm, Lg 9.9 nH, Ls 0.57 nH, M1 and its current unchanged. With the cascode units of 18 µm / 0.3 µm the schematic leaves gave 1.55 to 2.53 dB over the five corners in a trial run, and the whole `signoff run signoff/kaolna.toml` on commit 483aaee gives 1.50 to 2.49 dB on the extracted core (2.49 dB at ss_hot). The top gain rises to 21.65 to 23.72 dB, above the 18 to 19 dB of the gain budget, and iip3_top falls to −7.53 dBm at its worst corner (ff_hot), still 4.5 dB inside its limit. Cex 8 µm (Lg 13.6 nH) gave 2.56 dB with the steps down to 5.0 dB, so 15 µm is kept.
+Fix: Cex 15 µm, Lg 9.9 nH, Ls 0.57 nH, M1 and its current unchanged. With the cascode units of 18 µm / 0.3 µm the schematic leaves gave 1.55 to 2.53 dB over the five corners in a trial run, and the whole `signoff run signoff/kaolna.toml` on commit 5b815b3 gives 1.50 to 2.49 dB on the extracted core (2.49 dB at ss_hot). The top gain rises to 21.64 to 23.75 dB, above the 18 to 19 dB of the gain budget, and iip3_top falls to −7.54 dBm at its worst corner (ff_hot), still 4.5 dB inside its limit. Cex 8 µm (Lg 13.6 nH) gave 2.56 dB with the steps down to 5.0 dB, so 15 µm is kept.

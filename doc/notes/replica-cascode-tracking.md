@@ -6,21 +6,21 @@ Cause: Mrc's drain nd was vg plus a resistor drop (R1 times a bleed whose gate c
 
 Fix: nd is held a fixed drop below vq by a common-gate loop. A reference branch (Rs, the PMOS diode Md and the sink Mnr) sets vcg, and the PMOS common-gate device Mcg1 on vcg passes the excess of Mprep's current into vg, where Rg1 turns it into the replica's gate voltage. nd therefore sits at vq minus the drop across Rs, whatever vg does, and the replica still carries exactly Mprep's current less the 15 to 20 µA in Rg1. Cff from nd to vg keeps the high-frequency diode path of the old loop, so the loop stays stable, and the startup bench settles at every corner. The follower reference does the same with Mcg2 and Rg2, and its follower replica Mbf is widened to the follower's density (21.3 µm at 0.2 mA against 320 µm at 3 mA, 9.2 against 9.4 µA/µm).
 
-At code 3, in the whole `signoff run signoff/kaolna.toml` on commit 483aaee (drawn cells extracted, the follower sink and its load replica Rx in place):
+At code 3, in the whole `signoff run signoff/kaolna.toml` on commit 5b815b3 (drawn cells extracted, with the reference branch and the follower's load replica described below):
 
 | Corner | M1 | Follower | Mrc above its Vdsat | nd |
 |---|---|---|---|---|
-| tt | 6.00 mA | 3.01 mA | 199 mV | 0.99 V |
-| ss_hot | 6.02 mA | 3.01 mA | 179 mV | 0.86 V |
-| ss_cold | 5.76 mA | 2.98 mA | 333 mV | 0.93 V |
-| ff_cold | 5.97 mA | 2.99 mA | 215 mV | 1.12 V |
-| ff_hot | 6.23 mA | 3.04 mA | 69 mV | 1.06 V |
+| tt | 6.01 mA | 3.01 mA | 192 mV | 0.98 V |
+| ss_hot | 6.00 mA | 3.00 mA | 191 mV | 0.87 V |
+| ss_cold | 5.85 mA | 3.01 mA | 300 mV | 0.89 V |
+| ff_cold | 6.01 mA | 3.01 mA | 187 mV | 1.10 V |
+| ff_hot | 6.21 mA | 3.03 mA | 83 mV | 1.08 V |
 
-The nd column and the PMOS source's margin come from op decks of the schematic leaves (trial runs, no mismatch), where Mprep keeps 50, 30, 16, 60 and 68 mV above its own Vdsat at the same corners. The window is narrowest at ff_hot, where Mrc's own Vdsat is 0.40 V, and Mprep's margin is smallest at ss_cold, which is why M1 reads 4% low there. Over the 20 samples of the gain bench at ff_hot Mrc keeps 62 to 78 mV.
+The nd column and the PMOS source's margin come from op decks of the schematic leaves (trial runs, no mismatch), where Mprep keeps 56, 17, 50, 88 and 52 mV above its own Vdsat at the same corners. The window is narrowest at ff_hot, where Mrc's own Vdsat is 0.40 V, and Mprep's margin is smallest at ss_hot and ss_cold. Over the 20 samples of the gain bench at ff_hot Mrc keeps 65 to 98 mV.
 
 ## Follower current over the corners
 
-With the reference at the follower's density the follower still spread from 2.77 mA (ss_cold) to 3.14 mA (ff_hot), and one ss_cold sample fell to 2.69 mA, outside the operating-point check's 10%. Most of the spread is the mixer load's own current, rfout/2 kΩ, which runs from 0.21 mA at ss_cold to 0.44 mA at ff_hot and which the sink mirror never saw. Rx, an rppd of 45 µm from x to vss (about 15 times the 2 kΩ load, the ratio of Msink to Mbn), now draws the load's share from the reference, so the sink (Msink 230 µm) gives the follower a current that no longer follows rfout's level. The follower now stays within 2.86 to 3.09 mA over every corner and sample of the same run. Rx assumes the mixer-input load of the interface table, so a different load moves the follower's current by the difference.
+With the reference at the follower's density the follower still spread from 2.77 mA (ss_cold) to 3.14 mA (ff_hot), and one ss_cold sample fell to 2.69 mA, outside the operating-point check's 10%. Most of the spread is the mixer load's own current, rfout/2 kΩ, which runs from 0.21 mA at ss_cold to 0.44 mA at ff_hot and which the sink mirror never saw. Rx, an rppd of 45 µm from x to vss (about 15 times the 2 kΩ load, the ratio of Msink to Mbn), now draws the load's share from the reference, so the sink (Msink 230 µm) gives the follower a current that no longer follows rfout's level. The follower now stays within 2.90 to 3.10 mA over every corner and sample of the same run. Rx assumes the mixer-input load of the interface table, so a different load moves the follower's current by the difference.
 
 ## Drop across Rs over temperature
 

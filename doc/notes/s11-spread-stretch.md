@@ -12,4 +12,4 @@ Attempts, each on the schematic leaves (trial decks, no mismatch):
 | Zin matched to 60 and 66 Ω at tt, so that the code-3 shift runs across the reflection rather than along it | 1.32 to 5.7 dB | S11 −12.8 dB at ff_cold at 66 Ω |
 | the same with a lower tank impedance (Rp 1.2 µm) | 1.21 to 4.8 dB | 2 dB of gain |
 
-The design keeps 50 Ω at tt and the 18 µm / 0.3 µm units, which meet the binding rows with the most margin. In the whole `signoff run signoff/kaolna.toml` on commit 483aaee its spread on the extracted core is at most 0.77 dB at ss_hot, 2.16 dB at ss_cold, 3.53 dB at ff_hot, 3.76 dB at ff_cold and 3.79 dB at tt, with S11 at −14.83 dB or better at every corner. The row is a stretch row, so it stays printed as missed with that figure. Meeting it needs a casc impedance that does not move with the code, for example a unit that always dumps in code 3 as well, which changes the gain steps and was not tried.
+The design keeps 50 Ω at tt and the 18 µm / 0.3 µm units, which meet the binding rows with the most margin. In the whole `signoff run signoff/kaolna.toml` on commit 5b815b3 its spread on the extracted core is at most 0.76 dB at ss_hot, 2.31 dB at ss_cold, 3.50 dB at ff_hot, 3.79 dB at ff_cold and 3.82 dB at tt, with S11 at −14.82 dB or better at every corner. The row is a stretch row, so it stays printed as missed with that figure. Meeting it needs a casc impedance that does not move with the code, for example a unit that always dumps in code 3 as well, which changes the gain steps and was not tried.
