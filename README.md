@@ -54,7 +54,7 @@ The supply current includes the 100 µA bench current. At tt the bias branches d
 
 The drawn cells are also judged alone in `signoff run signoff/core.toml` on the same commit, whose last line is SIGNOFF PASS: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.79% worst (ss_cold sample 17), both over 20 samples at every corner. The bias bench's replica cascode keeps at least 74.4 mV above its Vdsat over all its samples (ff_hot).
 
-runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code), runs/crossings.md (every bench that judges a row, at the five crossings that the sign-off corners leave out, with the rows' samples), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
+runs/ holds the long records: runs/iip3-sweep.md (the model swept at every corner and code), runs/crossings.md (every bench that judges a row, at the five crossings that the sign-off corners leave out, with the rows' samples; it fails on four gain samples and two bias_mirror samples at two crossings, which signoff/pending lists with their figures), and runs/extraction.md (NF before and after extraction, the on-chip supply impedance, and the gain with the cascode gates on the quiet supply against vdd).
 
 ## Setup and test
 
