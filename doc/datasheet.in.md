@@ -2,9 +2,9 @@
 
 <!-- generated -->
 
-kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. It gives about 19.9 dB of voltage gain into a mixer input at its top code, and three lower gains 6 dB apart, chosen by three static pins. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every code, and the input match and the noise figure stay nearly the same in every step. The amplifier draws about 10.2 mA from 1.2 V.
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. It gives about 23 dB of voltage gain into a mixer input at its top code at tt (21.6 dB or more at every corner), and three lower gains 6 dB apart, chosen by three static pins. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every code, and the input match and the noise figure stay nearly the same in every step. The amplifier draws about 10.1 mA from 1.2 V.
 
-The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn core is lna_input, lna_steer and lna_bias. The coils (Lg 7.1 nH, Ls 0.95 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
+The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn core is lna_input, lna_steer and lna_bias. The coils (Lg 9.9 nH, Ls 0.57 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
 
 ## Pins
 
@@ -62,7 +62,7 @@ The step error plot shows every step of every mismatch sample at each corner, fr
 
 ## Linearity
 
-The two-tone intercept is given in available power from 50 Ω per tone, with tones at 2120 and 2140 MHz. It is limited by the output stage at the top code and improves by a few dB in each lower code. The table is the model's, from runs/iip3-sweep.md (`make iip3-sweep`), extrapolated at the levels where IM3 rises 3 dB per dB. The model is fitted to the transistors at each corner, and the transistor points of the same run give the same IIP3 within 0.1 dB at −40 and −35 dBm and within 0.35 dB at −30 dBm.
+The two-tone intercept is given in available power from 50 Ω per tone, with tones at 2120 and 2140 MHz. It is limited by the output stage at the top code and improves by a few dB in each lower code. The table is the model's, from runs/iip3-sweep.md (`make iip3-sweep`), extrapolated at the levels where IM3 rises 3 dB per dB. The model is fitted to the transistors at each corner, and the transistor points of the same run give the same IIP3 within 0.15 dB at −40 and −35 dBm. At −30 dBm they read up to 1.2 dB lower, because the top code's output stage has left its cubic region there.
 
 <!-- iip3 -->
 
