@@ -2,10 +2,10 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/bench/m1_copy.spice
 
-* ideal supply and the 100 uA bench current; vq on vdd
+* ideal supply and the 100 uA bench current; en and vq on vdd
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 100u
-Xbias ibias vg vdd vbn vdd 0 lna_bias
+Xbias ibias vdd vg vdd vbn vdd 0 lna_bias
 
 * M1 copy on vg through a copy of Rb, its source on the source coil through a current probe
 XRb g1 vg 0 rppd w=0.5u l=20u m=1 b=0

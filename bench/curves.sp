@@ -45,6 +45,7 @@ foreach pattern 7 3 1 0 2 4 5 6
   let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
   let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
   wrdata op_p{$pattern}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+  bias_record
   ac lin 151 1.5G 3G
   let gain_db = db(v(rfout)/v(rfin))
   let zin = v(rfin)/((v(src)-v(rfin))/50)

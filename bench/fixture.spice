@@ -7,13 +7,19 @@ Rbw1 vdd_bw vdd 0.1
 Lbw2 dump_pad dump_bw 1n
 Rbw2 dump_bw vdd_dump 0.1
 
-* gain pins through 1 kohm
+* gain and enable pins through 1 kohm
 Rgc0 pin0 gc0 1k
 Rgc1 pin1 gc1 1k
 Rgc2 pin2 gc2 1k
+Ren pinen en 1k
 
-Xdut rfin rfout gc0 gc1 gc2 ibias vdd vdd_dump 0 kaolna_lna
+Xdut rfin rfout gc0 gc1 gc2 en ibias vdd vdd_dump 0 kaolna_lna
 
 * mixer-input load, 300 fF || 2 kohm
 XCmix rfout 0 cap_cmim w=14u l=14u m=1
 XRmix rfout 0 0 rppd w=0.5u l=3.5u m=1 b=0
+
+* op record of every bias-loop device, written by each bench after its op (kaolna/opcheck.py judges it)
+.control
+alias bias_record wrdata bias_op.txt @n.xdut.xbias.xmnc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmpd.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpd.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmprep.nsg13_lv_pmos[vds] @n.xdut.xbias.xmprep.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmpbn.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpbn.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmpr.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpr.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmnd.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnd.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmnr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnr.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmgs.nsg13_lv_nmos[vds] @n.xdut.xbias.xmgs.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmbs.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbs.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmd.nsg13_lv_pmos[vds] @n.xdut.xbias.xmd.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepa.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepa.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepb.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepb.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepd.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepd.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepe.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepe.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepf.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepf.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepg.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepg.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmreph.nsg13_lv_nmos[vds] @n.xdut.xbias.xmreph.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmcg1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmcg1.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmf1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmf1.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmf2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmf2.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmh1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmh1.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmh2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmh2.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmbf.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbf.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmbn.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbn.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmcg2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmcg2.nsg13_lv_pmos[vdss]
+.endc

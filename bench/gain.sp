@@ -32,6 +32,7 @@ foreach code 3 2 1 0
   let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
   let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
   wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+  bias_record
   ac lin 7 2.11G 2.17G
   let gain_db = db(v(rfout)/v(rfin))
   wrdata gain_c{$code}.txt gain_db

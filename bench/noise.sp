@@ -28,6 +28,7 @@ let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
 let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
 let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
 wrdata op.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+bias_record
 wrdata pins.txt v(pin0) v(pin1) v(pin2)
 
 * gain from the source voltage

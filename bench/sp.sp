@@ -37,6 +37,7 @@ foreach code 3 2 1 0
   let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
   let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
   wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+  bias_record
 
   * two ports, 0.1 to 10 GHz
   sp dec 20 100meg 10g

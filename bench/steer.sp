@@ -17,7 +17,7 @@ XLs src 0 coil l=0.57n
 Xinput rfg src casc vg 0 lna_input
 Xsteer casc out vdd vq gl0 gd0 gl1 gd1 gl2 gd2 0 lna_steer
 Xdrv pin0 pin1 pin2 gl0 gd0 gl1 gd1 gl2 gd2 vq vdd 0 lna_drv
-Xbias ibias vg vq vbn vdd 0 lna_bias
+Xbias ibias vdd vg vq vbn vdd 0 lna_bias
 Vgc0 pin0 0 {gate0}
 Vgc1 pin1 0 {gate1}
 Vgc2 pin2 0 {gate2}

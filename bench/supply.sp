@@ -35,6 +35,7 @@ let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
 let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
 let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
 wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+bias_record
 
 * gain with the cascode gates on the quiet supply
 ac lin 7 2.11G 2.17G
@@ -65,6 +66,7 @@ let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
 let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
 let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
 wrdata op_tied.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+bias_record
 ac lin 7 2.11G 2.17G
 let gain_db = db(v(rfout)/v(rfin))
 let vdd_ratio = mag(v(vdd)/v(rfin))

@@ -81,6 +81,7 @@ let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
 let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
 let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
 wrdata op_c{code}.txt {OP_VECTORS}
+bias_record
 
 {BAND}
 let zin = v(rfin)/((v(src)-v(rfin))/50)

@@ -18,6 +18,15 @@ IBIAS_COMPLIANCE = 0.2
 # Least drain-source voltage above each device's own Vdsat from the simulator
 M1_MARGIN = 0.1
 REPLICA_MARGIN = 0.05
+LOOP_MARGIN = 0.05
+
+# Every device of the bias loops, judged against its own Vdsat; the self-cascode reference
+# (Mref, Mrc2, Mnp) sits at the edge of saturation by design and the standby switches are off
+LOOP_RECORD = "bias_op.txt"
+LOOP_DEVICES = ("Mnc", "Mpd", "Mprep", "Mpbn", "Mpr", "Mnd", "Mnr", "Mgs", "Mbs", "Md", "Mrc",
+                "Mrepa", "Mrepb", "Mrepc", "Mrepd", "Mrepe", "Mrepf", "Mrepg", "Mreph",
+                "Mcg1", "Mf1", "Mf2", "Mh1", "Mh2", "Mbf", "Mbn", "Mcg2")
+_PROBE = re.compile(r"^@n\.(?:[\w.]+\.)?x(\w+)\.nsg13_lv_[np]mos\[(vds|vdss)\]$")
 
 _COIL = re.compile(r"^X(L\w+)\s+\S+\s+\S+\s+coil\s+l=([0-9.eE+-]+)n\s*$", re.M)
 
@@ -67,6 +76,26 @@ def bias_point(path, macro=None):
     }
 
 
+def loop_margins(path):
+    """Margin of every bias-loop device above its own Vdsat, from the record that bias_record writes."""
+    vectors = read_wrdata(path)
+    found = {}
+    for name, values in vectors.items():
+        match = _PROBE.match(name)
+        if not match:
+            continue
+        if len(values) != 1:
+            raise ValueError(f"{path}: {name} holds {len(values)} rows, not one")
+        found.setdefault(match.group(1), {})[match.group(2)] = abs(float(values[0]))
+    margins = {}
+    for device in LOOP_DEVICES:
+        pair = found.get(device.lower(), {})
+        if set(pair) != {"vds", "vdss"}:
+            raise ValueError(f"{path}: no vds and vdss of {device}")
+        margins[device] = pair["vds"] - pair["vdss"]
+    return margins
+
+
 def faults(bias, vdd):
     """Reasons why the bias point is not the design's; empty when it is."""
     found = []
@@ -85,7 +114,25 @@ def faults(bias, vdd):
     if bias["replica_margin"] < REPLICA_MARGIN:
         found.append(f"replica cascode sits {bias['replica_margin'] * 1e3:.0f} mV above its Vdsat, "
                      f"under {REPLICA_MARGIN * 1e3:.0f} mV")
+    found += loop_faults(bias.get("loop_margins"))
     return found
+
+
+def loop_faults(margins):
+    """Bias-loop devices under their margin; a missing or partial record is a fault too."""
+    if not margins or set(margins) != set(LOOP_DEVICES):
+        return ["no margin record of every bias-loop device"]
+    found = []
+    for device in LOOP_DEVICES:
+        margin = margins[device]
+        if not math.isfinite(margin) or margin < LOOP_MARGIN:
+            found.append(f"{device} sits {margin * 1e3:.0f} mV above its Vdsat, under {LOOP_MARGIN * 1e3:.0f} mV")
+    return found
+
+
+def loop_summary(margins):
+    """One line with every bias-loop device's margin in mV."""
+    return ", ".join(f"{device} {margins[device] * 1e3:.0f}" for device in LOOP_DEVICES)
 
 
 def run_dir():
@@ -109,11 +156,16 @@ def require(path, vdd=None):
     if vdd is None:
         vdd = float(os.environ["SIGNOFF_VDD"])
     bias = bias_point(path)
+    try:
+        bias["loop_margins"] = loop_margins(Path(path).parent / LOOP_RECORD)
+    except (ValueError, FileNotFoundError) as error:
+        sys.exit(f"operating point check failed: {error}")
     found = faults(bias, vdd)
     print(f"op {Path(path).name}: M1 {bias['i_m1'] * 1e3:.3f} mA, follower {bias['i_follower'] * 1e3:.3f} mA, "
           f"supply {bias['i_supply'] * 1e3:.3f} mA, vq {bias['vq']:.3f} V, ibias pin {bias['vibias']:.3f} V, "
           f"casc {bias['vcasc']:.3f} V, rfout {bias['vrfout']:.3f} V, M1 margin {bias['m1_margin'] * 1e3:.0f} mV, "
           f"replica cascode margin {bias['replica_margin'] * 1e3:.0f} mV", flush=True)
+    print(f"bias loops above their own Vdsat (mV): {loop_summary(bias['loop_margins'])}", flush=True)
     if found:
         sys.exit("operating point check failed: " + "; ".join(found))
     return bias

@@ -1,5 +1,5 @@
 * kaolna LNA macro
-.subckt kaolna_lna rfin rfout gc0 gc1 gc2 ibias vdd vdd_dump vss
+.subckt kaolna_lna rfin rfout gc0 gc1 gc2 en ibias vdd vdd_dump vss
 
 * off-core coils
 XLg rfin rfg coil l=9.9n
@@ -11,8 +11,8 @@ Xinput rfg src casc vg vss lna_input
 Xsteer casc out vdd_dump vq gl0 gd0 gl1 gd1 gl2 gd2 vss lna_steer
 Xdrv gc0 gc1 gc2 gl0 gd0 gl1 gd1 gl2 gd2 vq vdd vss lna_drv
 Xload out vdd vdd_dump vss lna_load
-Xbias ibias vg vq vbn vdd vss lna_bias
-Xbuf out rfout vbn vdd vss lna_buf
+Xbias ibias en vg vq vbn vdd vss lna_bias
+Xbuf out rfout vbn en vdd vss lna_buf
 
 * estimated loads of the top-level routes between leaves and to the pads, which no layout draws yet;
 * the undrawn leaves carry their inner wiring and the routes of gl*, gd*, vq and vbn

@@ -8,9 +8,23 @@ T {Source follower output buffer} -600 -200 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=out}
 C {devices/opin.sym} -600 30 0 0 {name=p2 lab=rfout}
 C {devices/ipin.sym} -600 60 0 0 {name=p3 lab=vbn}
-C {devices/iopin.sym} -600 90 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -600 120 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=Msf
+C {devices/ipin.sym} -600 90 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -600 120 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 150 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=Msw
+l=0.13u
+w=200u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 30 0 1 {name=l_Msw_d sig_type=std_logic lab=dsf}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l_Msw_g sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Msw_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 0 0 1 {name=l_Msw_b sig_type=std_logic lab=vdd}
+T {Cuts the follower in standby, 20 mV at 3 mA} -160 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Msf
 l=0.13u
 w=320u
 ng=64
@@ -18,13 +32,13 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 -30 0 1 {name=l_Msf_d sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -220 0 0 0 {name=l_Msf_g sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -180 30 0 1 {name=l_Msf_s sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} -180 0 0 1 {name=l_Msf_b sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Msf_d sig_type=std_logic lab=dsf}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l_Msf_g sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 80 30 0 1 {name=l_Msf_s sig_type=std_logic lab=rfout}
+C {devices/lab_pin.sym} 80 0 0 1 {name=l_Msf_b sig_type=std_logic lab=vss}
 T {Follower, wide so rfout stays
-above 0.4 V at ss_cold} -160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=Msink
+above 0.4 V at ss_cold} 100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=Msink
 l=0.5u
 w=230u
 ng=40
@@ -32,33 +46,54 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l_Msink_d sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l_Msink_g sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 80 30 0 1 {name=l_Msink_s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l_Msink_b sig_type=std_logic lab=vss}
-T {Sink, 2.7 mA, Vdsat 0.25 V at ss_hot;
-15 times the bias cell's reference, whose
-load replica Rx takes the mixer load's share} 100 -60 0 0 0.2 0.2 {}
-T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 60 0 0 0.3 0.3 {}
-C {devices/capa.sym} -200 200 0 0 {name=Cwout
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l_Msink_d sig_type=std_logic lab=rfout}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l_Msink_g sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l_Msink_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l_Msink_b sig_type=std_logic lab=vss}
+T {Sink, 15 times the bias cell's reference} 360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=Min
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 -30 0 1 {name=l_Min_d sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l_Min_g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 600 30 0 1 {name=l_Min_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l_Min_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mip
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l_Mip_d sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l_Mip_g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l_Mip_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l_Mip_b sig_type=std_logic lab=vdd}
+T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 160 0 0 0.3 0.3 {}
+C {devices/capa.sym} -200 240 0 0 {name=Cwout
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} -200 170 0 1 {name=l_Cwout_p sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -200 230 0 1 {name=l_Cwout_m sig_type=std_logic lab=vss}
-T {gate strap across Msf, about 50 um of metal2} -160 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 200 0 0 {name=Cwrfout
+C {devices/lab_pin.sym} -200 210 0 1 {name=l_Cwout_p sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -200 270 0 1 {name=l_Cwout_m sig_type=std_logic lab=vss}
+T {gate strap across Msf, about 50 um of metal2} -240 180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 240 0 0 {name=Cwrfout
 m=1
 value=10f
 }
-C {devices/lab_pin.sym} 200 170 0 1 {name=l_Cwrfout_p sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l_Cwrfout_m sig_type=std_logic lab=vss}
-T {Msf source and Msink drain straps,
-about 100 um of metal2} 240 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=Cwvbn
+C {devices/lab_pin.sym} 200 210 0 1 {name=l_Cwrfout_p sig_type=std_logic lab=rfout}
+C {devices/lab_pin.sym} 200 270 0 1 {name=l_Cwrfout_m sig_type=std_logic lab=vss}
+T {Msf source and Msink drain straps} 160 180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 240 0 0 {name=Cwvbn
 m=1
 value=20f
 }
-C {devices/lab_pin.sym} 600 170 0 1 {name=l_Cwvbn_p sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l_Cwvbn_m sig_type=std_logic lab=vss}
-T {sink bias from the bias cell, about 200 um of metal2} 640 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 210 0 1 {name=l_Cwvbn_p sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 600 270 0 1 {name=l_Cwvbn_m sig_type=std_logic lab=vss}
+T {sink bias from the bias cell, about 200 um of metal2} 560 180 0 0 0.2 0.2 {}
