@@ -26,6 +26,13 @@ def main():
         sys.exit(f"operating point check failed: replica cascode {replica_margin * 1e3:.1f} mV above its Vdsat, "
                  f"under {opcheck.REPLICA_MARGIN * 1e3:.0f} mV")
 
+    # Every device of the bias loops above its own Vdsat
+    margins = opcheck.loop_margins(folder / opcheck.LOOP_RECORD)
+    print(f"bias loops above their own Vdsat (mV): {opcheck.loop_summary(margins)}", flush=True)
+    found = opcheck.loop_faults(margins)
+    if found:
+        sys.exit("operating point check failed: " + "; ".join(found))
+
     emit_table([
         ("mirror_error_pct", core.mirror_error_pct(point["i_m1"])),
         ("i_m1_ma", point["i_m1"] * 1e3),

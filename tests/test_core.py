@@ -231,21 +231,32 @@ def test_post_bias_mirror(run_in, capsys):
     run_in(CASES / "bias_tt")
     post_bias_mirror.main()
     lines = figures(capsys.readouterr().out)
-    assert lines[0] == "mirror_error_pct = 2.09807", lines
-    assert lines[1] == "i_m1_ma = 6.12588" and lines[2].startswith("casc_v = 0.46"), lines
-    assert lines[3] == "replica_margin_mv = 87", lines
+    assert lines[0] == "mirror_error_pct = 0.668631", lines
+    assert lines[1] == "i_m1_ma = 6.04012" and lines[2].startswith("casc_v = 0.539"), lines
+    assert lines[3] == "replica_margin_mv = 178.971", lines
 
 
 @pytest.mark.parametrize("case, reason", [
     # Replica cascode 40 mV above its Vdsat, under the 50 mV it must keep
     ("bias_replica_triode", "replica cascode 40.0 mV"),
     ("bias_compliance", "ibias pin 1.050 V"),
+    # Mcg1 30 mV above its Vdsat in an otherwise good record
+    ("bias_loop_triode", "Mcg1 sits 30 mV above its Vdsat"),
 ])
 def test_post_bias_mirror_refuses(run_in, capsys, case, reason):
     run_in(CASES / case)
     with pytest.raises(SystemExit) as stop:
         post_bias_mirror.main()
     assert reason in str(stop.value.code)
+    assert figures(capsys.readouterr().out) == []
+
+
+def test_post_bias_mirror_missing_loop_record(run_in, capsys, tmp_path):
+    shutil.copytree(CASES / "bias_tt", tmp_path / "run")
+    (tmp_path / "run" / "bias_op.txt").unlink()
+    run_in(tmp_path / "run")
+    with pytest.raises(FileNotFoundError):
+        post_bias_mirror.main()
     assert figures(capsys.readouterr().out) == []
 
 
