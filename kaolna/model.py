@@ -118,10 +118,12 @@ def model_deck(osdi, card, header, levels, codes=steps.CODES, ac=True):
 .include {header}
 {card}
 {_tones()}
-Nlna rfin rfout gc0 gc1 gc2 0 kaolna_model
+Nlna rfin rfout gc0 gc1 gc2 en 0 kaolna_model
 Rgc0 pin0 gc0 1k
 Rgc1 pin1 gc1 1k
 Rgc2 pin2 gc2 1k
+Ren pinen en 1k
+Ven pinen 0 {{vdd}}
 {_pins()}{mixer_load()}
 .control
 pre_osdi {osdi}

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kaolna_lna_model(rfin, rfout, gc0, gc1, gc2, vss);
+module kaolna_lna_model(rfin, rfout, gc0, gc1, gc2, en, vss);
     inout rfin, rfout, vss;
-    input gc0, gc1, gc2;
-    electrical rfin, rfout, gc0, gc1, gc2, vss;
+    input gc0, gc1, gc2, en;
+    electrical rfin, rfout, gc0, gc1, gc2, en, vss;
     electrical series1, series2, input_coil, tank, tank_coil;
 
     // Pin threshold and rest level of rfout
@@ -48,7 +48,7 @@ module kaolna_lna_model(rfin, rfout, gc0, gc1, gc2, vss);
     parameter real c_2 = 0.7e-12 from (0:inf);
     parameter real c_3 = 0.7e-12 from (0:inf);
 
-    real a1, a3, f0, q, r, l, c;
+    real a1, a3, f0, q, r, l, c, on;
     real w0, wref, bref, vin;
     integer code;
 
@@ -62,6 +62,9 @@ module kaolna_lna_model(rfin, rfout, gc0, gc1, gc2, vss);
             code = 1;
         else
             code = 0;
+
+        // Standby holds rfout at vss; the input keeps the code's network
+        on = V(en, vss) > vth ? 1.0 : 0.0;
 
         // Select the parameters of the code
         case (code)
@@ -91,6 +94,6 @@ module kaolna_lna_model(rfin, rfout, gc0, gc1, gc2, vss);
         I(tank_coil, vss) <+ 1.0 / (q * w0) * ddt(V(tank_coil, vss)) - V(tank, vss);
 
         // Drive rfout
-        V(rfout, vss) <+ vrest + a1 * V(tank, vss) / bref + a3 * vin * vin * vin;
+        V(rfout, vss) <+ on * (vrest + a1 * V(tank, vss) / bref + a3 * vin * vin * vin);
     end
 endmodule

@@ -136,7 +136,8 @@ Vtone1 src mid dc 0 ac 1 sin(0 {{amplitude}} 2.12G)
 Vtone2 mid 0 dc 0 sin(0 {{amplitude}} 2.14G)
 Rsrc src rfin 50
 Vpin pin 0 1.2
-Nlna rfin rfout pin pin pin 0 lna
+Ven en 0 1.2
+Nlna rfin rfout pin pin pin en 0 lna
 Rload rfout 0 2k
 .control
 pre_osdi {osdi}
@@ -148,6 +149,10 @@ let zin = v(rfin)/((v(src)-v(rfin))/50)
 let gain = v(rfout)/v(rfin)
 wrdata ac.txt zin gain
 {levels}
+alter ven dc=0
+ac lin 7 2.11G 2.17G
+let gain = v(rfout)/v(rfin)
+wrdata standby.txt gain
 .endc
 .end
 """
@@ -169,3 +174,7 @@ wrdata ac.txt zin gain
     assert cubic.im3_slope(amps, im3) == pytest.approx(3.0, abs=0.02)
     assert abs(a1) == pytest.approx(top["a1"], rel=0.01) and abs(a3) == pytest.approx(abs(top["a3"]), rel=0.02)
     assert np.sign(a1) != np.sign(a3)
+
+    # Check that standby holds rfout at vss
+    standby = read_wrdata(tmp_path / "standby.txt", complex_names=["gain"])
+    assert len(standby["gain"]) == 7 and np.all(np.abs(standby["gain"]) < 1e-9)
