@@ -17,67 +17,88 @@ set well_gap 1.8
 # Row k is row 4 - k reversed, so all three copies have their centroid at the
 # array centre.
 set pmos_rows {
-    {p b p p p d p p b p p p b p p}
-    {p p d p b p p b p p d p b p p}
-    {p b p d p b p p p b p d p b p}
-    {p p b p d p p b p p b p d p p}
-    {p p b p p p b p p d p p p b p}
+    {p p p d b p p p p b p p p d b p p p p b p p p d b p p p p b}
+    {p p d b p p p b p p p b d p p p b p p p b p d p b p p p b p}
+    {p p p d b p p p p b d p p p b b p p p d b p p p p b d p p p}
+    {p b p p p b p d p b p p p b p p p d b p p p b p p p b d p p}
+    {b p p p p b d p p p b p p p p b d p p p b p p p p b d p p p}
 }
 set pmos_drain {d vpd p nd b nb}
 
-# Device row, left to right: instance, cell, drain, gate, source. The replica
-# row has a dummy at both ends, like the M1 row of lna_input. The PMOS
-# devices at the right end have their bulk on their own source, so each
-# stands in its own n-well, and Md sits between Mcg1 and Mcg2. Every NMOS
-# device must stay left of them, because the NMOS ring strip runs along the
-# row to the last one.
+# Device row, left to right: instance, cell, net of the even columns, gate,
+# net of the odd columns, bulk. The even columns are the drains, except on
+# six-finger PMOS devices, whose outer columns are even and carry the source.
+# A PMOS ring is tied to its last column when that column carries the bulk,
+# and gets a riser of its own otherwise (Mtp). The replica row has a dummy at
+# both ends, like the M1 row of lna_input. Md, Mcg1 and Mcg2 each stand in
+# their own n-well, with Md between the other two. Every NMOS device must stay
+# left of the PMOS devices, because the NMOS ring strip runs along the row to
+# the last one.
 set device_row {
-    mrc2 casc ibias ibias yref
-    mref ref yref ibias vss
-    mnp ref vnp ibias vss
-    mnc casc vp ibias vnp
-    mrc rc nd vq nr
-    dummy_left dummy - - -
-    mrep_a rep nr vg vss
-    mrep_b rep nr vg vss
-    mrep_c rep nr vg vss
-    mrep_d rep nr vg vss
-    mrep_e rep nr vg vss
-    mrep_f rep nr vg vss
-    mrep_g rep nr vg vss
-    mrep_h rep nr vg vss
-    dummy_right dummy - - -
-    mbf bf nb vq x
-    mbn bn x vbn vss
-    mnd sink vnr vnr vss
-    mnr sink vcg vnr vss
-    mpr copy vnr vp vdd
-    mcg1 cg1 vg vcg nd
-    md diode vcg vcg va
-    mcg2 cg2 vbn vcg nb
+    mrc2 casc ibias ibias yref vss
+    mref ref yref ibias vss vss
+    mnp ref vnp ic vss vss
+    mnc casc vp ibias vnp vss
+    mtn switch ibias en ic vss
+    moc switch_half ic enb vss vss
+    min switch_half enb en vss vss
+    mrc rc nd vq nr vss
+    dummy_left dummy - - - vss
+    mrep_a rep nr vg vss vss
+    mrep_b rep nr vg vss vss
+    mrep_c rep nr vg vss vss
+    mrep_d rep nr vg vss vss
+    mrep_e rep nr vg vss vss
+    mrep_f rep nr vg vss vss
+    mrep_g rep nr vg vss vss
+    mrep_h rep nr vg vss vss
+    dummy_right dummy - - - vss
+    mog switch vg enb vss vss
+    mob switch vbn enb vss vss
+    mf1 sink f f vss vss
+    mf2 sink h f vss vss
+    mnd sink vnr vnr vss vss
+    mnr sink vcg vnr vss vss
+    mgs sink vg vnr vss vss
+    mbs sink_half vbn vnr vss vss
+    mbf bf nb vq x vss
+    mbn bn x vbn vss vss
+    mtp pswitch ibias enb ic vdd
+    mip pswitch_half enb en vdd vdd
+    mop pswitch vp en vdd vdd
+    mh1 mirror h h vdd vdd
+    mh2 mirror vg h vdd vdd
+    mpr copy vdd vp vnr vdd
+    mcg1 cg nd vcg f nd
+    md cg va vcg vcg va
+    mcg2 cg2 vbn vcg nb nb
 }
 set local_nets {yref vnp nr x}
 
 # Resistors as series bars of equal length: name, bars, bar length, end nets
 set resistors {
-    rpd 1 4 vpd vp
-    rs 1 42 vq va
-    rg1 2 37.5 vg vss
-    rg2 4 50 vbn vss
+    rpd 1 1 vpd vp
+    rs 1 42 vdd va
     rx 2 22.5 x vss
 }
 
-# Band above the channel, left to right. Rx stands between Cvg and Cff, over
-# Mbf and Mbn, to keep x short.
-set band {rpd rs rg1 rg2 cvg rx cff}
-set cap_nets {cvg {vg vss} cff {nd vg}}
+# MIM caps over the PMOS array, left to right: name, side, top plate, bottom plate
+set caps {
+    cvg 70 vg vss
+    cff 30 nd vg
+    cff2 26 nb vbn
+    cvbn 30 vbn vss
+    cvcg 20 vcg vdd
+}
 
 # Tracks of the channel above the device row and below it, nearest the row
-# first, and the spines on the left that join the channels and the PMOS rows
-set top_nets {local vss ibias vp nd vg nb vbn vq va vcg vpd vnr vdd}
-set gate_nets {ibias vq vg vbn vcg vss vnr vp}
-set spine_nets {vss vdd ibias vq vg vbn vcg vp vpd nd nb vnr}
-set port_nets {ibias vg vq vbn vdd vss}
+# first, and the spines on the left that join the channels and the PMOS rows.
+# The tracks of f and h are kept apart, because a coupling between them
+# bypasses Mf2 in the vg loop.
+set top_nets {local vss f ibias ic enb vp nd vg nb vbn va vcg vpd vnr h vdd}
+set gate_nets {ibias ic en f enb vq vg vbn vcg vnr vp h}
+set spine_nets {vss f vdd ibias en vq vg vbn vcg vp vpd nd nb vnr ic enb h}
+set port_nets {ibias en vg vq vbn vdd vss}
 
 start lna_bias
 
@@ -88,23 +109,32 @@ set info [dict create]
 # Gate straps. With kit the generator joins the gates on metal2, with bar a
 # bar drawn here joins them over the generator's vias.
 foreach {def type w l nf strap} {
-    pmos sg13_lv_pmos 10 2 3 bar
+    pmos sg13_lv_pmos 10 1 3 bar
     ref sg13_lv_nmos 8 4 4 bar
     casc sg13_lv_nmos 32 0.5 4 bar
     rc sg13_lv_nmos 3.6 0.3 4 kit
     rep sg13_lv_nmos 2 0.13 1 kit
     dummy sg13_lv_nmos 2 0.13 2 kit
-    bf sg13_lv_nmos 10.65 0.13 2 kit
+    switch sg13_lv_nmos 2 0.13 1 kit
+    switch_half sg13_lv_nmos 1 0.13 1 kit
+    bf sg13_lv_nmos 8 0.13 2 kit
     bn sg13_lv_nmos 3.9 0.5 4 bar
-    sink sg13_lv_nmos 4 1 1 kit
-    copy sg13_lv_pmos 8 2 3 bar
-    cg1 sg13_lv_pmos 10 0.5 1 kit
-    diode sg13_lv_pmos 8 0.5 1 kit
-    cg2 sg13_lv_pmos 3.5 0.5 1 kit
+    sink sg13_lv_nmos 2 2 1 kit
+    sink_half sg13_lv_nmos 1 2 1 kit
+    pswitch sg13_lv_pmos 4 0.13 1 kit
+    pswitch_half sg13_lv_pmos 2 0.13 1 kit
+    mirror sg13_lv_pmos 10 1 1 kit
+    copy sg13_lv_pmos 8 1 6 bar
+    cg sg13_lv_pmos 4 1 6 bar
+    cg2 sg13_lv_pmos 4 1 3 bar
 } {
     # From L = 0.5 um up the generator's gate strap comes 0.15 um from the
-    # column ends, so a one-finger device gets shorter column vias (M2.b)
-    set cover [expr {$l >= 0.5 && $strap eq "kit" ? 90 : 100}]
+    # column ends, so a one-finger device gets shorter column vias (M2.b),
+    # and one of 1 um width shorter still
+    set cover 100
+    if {$l >= 0.5 && $strap eq "kit"} {
+        set cover [expr {$w >= 2 ? 90 : 80}]
+    }
     device lna_bias_$def $type w $w l $l nf $nf conn_gates [expr {$strap eq "kit"}] \
         viasrc $cover viadrn $cover {*}$fet
     dict set info $def [dict create terms [terminals lna_bias_$def] nf $nf w $w cover $cover type $type]
@@ -113,9 +143,9 @@ foreach {name bars length first last} $resistors {
     dict set info $name [dict create terms [marked_resistor lna_bias_$name rppd \
         w 0.5 l $length nx $bars bar 0] bars $bars ends [list $first $last]]
 }
-foreach {def side} {cvg 70 cff 30 cvbn 30 cvcg 20} {
-    device lna_bias_$def cap_cmim w $side l $side wmax $side lmax $side
-    dict set info $def [dict create terms [terminals lna_bias_$def]]
+foreach {name side top_net bottom_net} $caps {
+    device lna_bias_$name cap_cmim w $side l $side wmax $side lmax $side
+    dict set info $name [dict create terms [terminals lna_bias_$name]]
 }
 
 # Half sizes of a cell to its outer edge, and its ring or plate half sizes
@@ -219,6 +249,16 @@ proc gate_feed {def xc yc key} {
     reach $key $xc
 }
 
+# Tie a well ring to a track through a metal1 stub out of its right side
+proc bulk_tap {xc yc ring_x key} {
+    set x [expr {$xc + $ring_x + 0.6}]
+    rect metal1 [expr {$xc + $ring_x}] [expr {$yc - 0.2}] [expr {$x + 0.2}] [expr {$yc + 0.2}]
+    via via1 $x $yc
+    rect metal2 [expr {$x - 0.2}] [expr {$yc - 0.2}] [expr {$x + 0.2}] [expr {$yc + 0.2}]
+    via via2 $x $yc
+    riser $x $yc 0.15 $key
+}
+
 # Stack from a metal2 pad up to metal5 and run metal5 to a track, sideways
 # first by dx
 proc drop {x y key {dx 0}} {
@@ -254,7 +294,7 @@ set row_bottom [expr {$y - $line_pitch + $line_w / 2.0 + $clearance}]
 
 puts "lna_bias: placing the device row"
 set row_high 0.0
-foreach {name def drain gate source} $device_row {
+foreach {name def drain gate source bulk} $device_row {
     set row_high [expr {max($row_high, 2 * [lindex [half $def] 1])}]
 }
 set row_top [expr {$row_bottom + $row_high - $ring_margin}]
@@ -263,17 +303,18 @@ foreach net $top_nets {
     dict set tracks "top $net" $y
     set y [expr {$y + $line_pitch}]
 }
-set channel_bottom [expr {$row_top + $ring_margin + $clearance}]
 set channel_top [expr {$y - $line_pitch + $line_w / 2.0}]
 foreach net $local_nets {
     dict set tracks "top $net" [dict get $tracks "top local"]
 }
 
 set x $row_left
-foreach {name def drain gate source} $device_row {
+foreach {name def drain gate source bulk} $device_row {
     set pmos [expr {[dict get $info $def type] eq "sg13_lv_pmos"}]
     if {$pmos} {
         set x [expr {$x + $well_gap}]
+    } elseif {$bulk ne "vss"} {
+        error "lna_bias: NMOS $name has its bulk on $bulk"
     }
     lassign [half $def] half_x
     lassign [ring $def] ring_x ring_y
@@ -284,10 +325,16 @@ foreach {name def drain gate source} $device_row {
     if {!$pmos} {
         set nmos_right $x
     } else {
-        # Tie the well ring to the source column at the right end
-        set column [lindex [column_offsets $def] end]
-        set sd_half [expr {[dict get $info $def w] / 2.0 - 0.35}]
-        rect metal1 [expr {$xc + $column}] [expr {$yc - $sd_half}] [expr {$xc + $ring_x}] [expr {$yc + $sd_half}]
+        # Tie the well ring to the last column if that carries the bulk
+        set nf [dict get $info $def nf]
+        set last_net [expr {$nf % 2 == 0 ? $drain : $source}]
+        if {$last_net eq $bulk} {
+            set column [lindex [column_offsets $def] end]
+            set sd_half [expr {[dict get $info $def w] / 2.0 - 0.35}]
+            rect metal1 [expr {$xc + $column}] [expr {$yc - $sd_half}] [expr {$xc + $ring_x}] [expr {$yc + $sd_half}]
+        } else {
+            bulk_tap $xc $yc $ring_x "top $bulk"
+        }
     }
     if {$def eq "dummy"} {
         # Tie every dummy terminal to its ring
@@ -304,95 +351,11 @@ set row_right $x
 rect metal1 [dict get $spine_x vss] [expr {$row_top - 0.08}] $nmos_right [expr {$row_top + 0.08}]
 set ties [list [list vss $row_top]]
 
-# Place a MIM cap and run its plates to their tracks in a channel above
-# (side 1) or below: the bottom plate by a metal5 tab, the top plate by a
-# TopMetal1 strip to a stack and a metal5 line
-proc cap {def xc yc channel top_net bottom_net side stack_dx tab_dx} {
-    global tracks cap_drop
-    place lna_bias_$def $def $xc $yc
-    set plate [lindex [ring $def] 0]
-    set edge [expr {$yc + $side * $plate}]
-    set tab [expr {$xc + $tab_dx}]
-    set ty [dict get $tracks "$channel $bottom_net"]
-    rect metal5 [expr {$tab - 0.3}] [expr {min($edge, $ty - 0.2)}] [expr {$tab + 0.3}] [expr {max($edge, $ty + 0.2)}]
-    via via4 $tab $ty
-    reach "$channel $bottom_net" $tab
-    set xs [expr {$xc + $stack_dx}]
-    set ys [expr {$edge + $side * $cap_drop}]
-    stack $xs $ys 5 6
-    rect metal6 [expr {$xs - 0.82}] [expr {min($yc, $ys)}] [expr {$xs + 0.82}] [expr {max($yc, $ys)}]
-    set ty [dict get $tracks "$channel $top_net"]
-    rect metal5 [expr {$xs - 0.2}] [expr {min($ys, $ty - 0.2)}] [expr {$xs + 0.2}] [expr {max($ys, $ty + 0.2)}]
-    via via4 $xs $ty
-    reach "$channel $top_net" $xs
-}
-
-# Cvcg covers the mirrors at the left end, away from the vg and nd devices
-puts "lna_bias: placing Cvcg over the device row and Cvbn beside it"
-set plate [lindex [ring cvcg] 0]
-cap cvcg [expr {$row_left + $plate}] [expr {$row_bottom + 2 * $cap_drop + $plate}] \
-    gate vcg vss -1 0 [expr {2.0 - $plate}]
-set plate [lindex [ring cvbn] 0]
-set xc [expr {$row_right + $gap + $plate}]
-cap cvbn $xc [expr {$channel_bottom - 2 * $cap_drop - $plate}] top vbn vss 1 4.0 [expr {$plate - 2.0}]
-
-puts "lna_bias: placing the resistors, Cvg and Cff"
-set band_bottom [expr {$channel_top + $clearance}]
-set band_top $band_bottom
-set x $row_left
-foreach name $band {
-    if {[dict exists $cap_nets $name]} {
-        lassign [dict get $cap_nets $name] top_net bottom_net
-        set plate [lindex [ring $name] 0]
-        set xc [expr {$x + $plate}]
-        set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
-        cap $name $xc $yc top $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
-        set x [expr {$xc + $plate + $gap}]
-        set band_top [expr {max($band_top, $yc + $plate)}]
-        continue
-    }
-    set bars [dict get $info $name bars]
-    lassign [dict get $info $name ends] first last
-    set terms [dict get $info $name terms]
-    lassign [half $name] half_x half_y
-    set xc [grid [expr {$x + $half_x}]]
-    set yc [grid [expr {$band_bottom + $half_y}]]
-    place lna_bias_$name $name $xc $yc
-    set x [expr {$xc + $half_x + $gap}]
-    set resistors_right [expr {$xc + $half_x}]
-    set band_top [expr {max($band_top, $band_bottom + 2 * $half_y)}]
-    if {$bars == 1} {
-        lassign [lindex [dict get $terms R2] 0] bx by
-        lassign [lindex [dict get $terms R1] 0] tx ty
-        drop [expr {$xc + $bx}] [expr {$yc + $by}] "top $first"
-        drop [expr {$xc + $tx}] [expr {$yc + $ty}] "top $last" 1.2
-    } else {
-        # Join the bars in series, top ends first, so that both ends of the
-        # chain are at the bottom
-        for {set i 0} {$i < $bars - 1} {incr i} {
-            set end [expr {$i % 2 == 0 ? "R1" : "R2"}]
-            lassign [lindex [dict get $terms ${end}_$i] 0] x1 y1
-            lassign [lindex [dict get $terms ${end}_[expr {$i + 1}]] 0] x2
-            rect metal2 [expr {$xc + $x1 - 0.18}] [expr {$yc + $y1 - 0.185}] \
-                [expr {$xc + $x2 + 0.18}] [expr {$yc + $y1 + 0.185}]
-        }
-        lassign [lindex [dict get $terms R2_0] 0] x1 y1
-        lassign [lindex [dict get $terms R2_[expr {$bars - 1}]] 0] x2
-        drop [expr {$xc + $x1}] [expr {$yc + $y1}] "top $first"
-        drop [expr {$xc + $x2}] [expr {$yc + $y1}] "top $last"
-    }
-}
-
-# Join the resistor rings along their bottom side and tie them to vss
-set ring_y [expr {$band_bottom + $ring_margin}]
-rect metal1 [dict get $spine_x vss] [expr {$ring_y - 0.08}] $resistors_right [expr {$ring_y + 0.08}]
-lappend ties [list vss $ring_y]
-
 puts "lna_bias: placing the PMOS array"
 lassign [half pmos] pmos_half_x pmos_half_y
 set pmos_ring_y [lindex [ring pmos] 1]
 set pmos_gate_y [lindex [gate_list pmos] 0 1]
-set y [expr {$band_top + $gap}]
+set y [expr {$channel_top + $gap}]
 set row 0
 foreach units $pmos_rows {
     # Row of units between its vdd bus below and its drain tracks above
@@ -427,6 +390,83 @@ foreach units $pmos_rows {
     set y [expr {$ty - $line_pitch + $line_w / 2.0 + $line_w}]
     incr row
 }
+
+# Place a MIM cap and run its plates to their tracks in a channel above
+# (side 1) or below: the bottom plate by a metal5 tab, the top plate by a
+# TopMetal1 strip to a stack and a metal5 line
+proc cap {def xc yc channel top_net bottom_net side stack_dx tab_dx} {
+    global tracks cap_drop
+    place lna_bias_$def $def $xc $yc
+    set plate [lindex [ring $def] 0]
+    set edge [expr {$yc + $side * $plate}]
+    set tab [expr {$xc + $tab_dx}]
+    set ty [dict get $tracks "$channel $bottom_net"]
+    rect metal5 [expr {$tab - 0.3}] [expr {min($edge, $ty - 0.2)}] [expr {$tab + 0.3}] [expr {max($edge, $ty + 0.2)}]
+    via via4 $tab $ty
+    reach "$channel $bottom_net" $tab
+    set xs [expr {$xc + $stack_dx}]
+    set ys [expr {$edge + $side * $cap_drop}]
+    stack $xs $ys 5 6
+    rect metal6 [expr {$xs - 0.82}] [expr {min($yc, $ys)}] [expr {$xs + 0.82}] [expr {max($yc, $ys)}]
+    set ty [dict get $tracks "$channel $top_net"]
+    rect metal5 [expr {$xs - 0.2}] [expr {min($ys, $ty - 0.2)}] [expr {$xs + 0.2}] [expr {max($ys, $ty + 0.2)}]
+    via via4 $xs $ty
+    reach "$channel $top_net" $xs
+}
+
+# The caps stand over the PMOS array, which is wired on metal1 to metal4 only,
+# and drop their plates to the channel below the array
+puts "lna_bias: placing the caps over the PMOS array"
+set band_bottom [expr {$channel_top + $clearance}]
+set x $row_left
+foreach {name side top_net bottom_net} $caps {
+    set plate [lindex [ring $name] 0]
+    set xc [expr {$x + $plate}]
+    set yc [expr {$band_bottom + 2 * $cap_drop + $plate}]
+    cap $name $xc $yc top $top_net $bottom_net -1 0 [expr {2.0 - $plate}]
+    set x [expr {$xc + $plate + $gap}]
+}
+
+puts "lna_bias: placing the resistors right of the array"
+set x [expr {max($x, $pmos_right + $gap)}]
+set resistors_left $x
+foreach {name bars length first last} $resistors {
+    set terms [dict get $info $name terms]
+    lassign [half $name] half_x half_y
+    set xc [grid [expr {$x + $half_x}]]
+    set yc [grid [expr {$band_bottom + $half_y}]]
+    place lna_bias_$name $name $xc $yc
+    set x [expr {$xc + $half_x + $gap}]
+    set resistors_right [expr {$xc + $half_x}]
+    if {$bars == 1} {
+        lassign [lindex [dict get $terms R2] 0] bx by
+        lassign [lindex [dict get $terms R1] 0] tx ty
+        drop [expr {$xc + $bx}] [expr {$yc + $by}] "top $first"
+        drop [expr {$xc + $tx}] [expr {$yc + $ty}] "top $last" 1.2
+    } else {
+        # Join the bars in series, top ends first, so that both ends of the
+        # chain are at the bottom
+        for {set i 0} {$i < $bars - 1} {incr i} {
+            set end [expr {$i % 2 == 0 ? "R1" : "R2"}]
+            lassign [lindex [dict get $terms ${end}_$i] 0] x1 y1
+            lassign [lindex [dict get $terms ${end}_[expr {$i + 1}]] 0] x2
+            rect metal2 [expr {$xc + $x1 - 0.18}] [expr {$yc + $y1 - 0.185}] \
+                [expr {$xc + $x2 + 0.18}] [expr {$yc + $y1 + 0.185}]
+        }
+        lassign [lindex [dict get $terms R2_0] 0] x1 y1
+        lassign [lindex [dict get $terms R2_[expr {$bars - 1}]] 0] x2
+        drop [expr {$xc + $x1}] [expr {$yc + $y1}] "top $first"
+        drop [expr {$xc + $x2}] [expr {$yc + $y1}] "top $last"
+    }
+}
+
+# Join the resistor rings along their bottom side and drop them to vss
+set ring_y [expr {$band_bottom + $ring_margin}]
+set tap_x [expr {$resistors_right + $gap}]
+rect metal1 [expr {$resistors_left + $ring_margin}] [expr {$ring_y - 0.08}] $tap_x [expr {$ring_y + 0.08}]
+rect metal1 [expr {$tap_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$ring_y + 0.2}]
+via via1 $tap_x $ring_y
+drop $tap_x $ring_y "top vss"
 
 puts "lna_bias: tracks and spines"
 dict for {key span} $reach {

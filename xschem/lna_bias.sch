@@ -213,7 +213,8 @@ m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 450 0 1 {name=l_Cvcg_p sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 320 510 0 1 {name=l_Cvcg_m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 510 0 1 {name=l_Cvcg_m sig_type=std_logic lab=vdd}
+T {On vdd, so the drop holds through a supply step} 360 420 0 0 0.2 0.2 {}
 T {va 0.97 V, vcg 0.54 V at tt} 60 540 0 0 0.2 0.2 {}
 T {M1 replica, a tenth of M1} -200 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 720 0 0 {name=Mrc
