@@ -4,7 +4,7 @@
 set -u
 out=runs/crossings.md
 corners=ff_hot_low,ss_cold_bcs,ff_cold_wcs,tt_wcs,tt_bcs
-benches="gain sp noise power startup tran model"
+benches="gain sp noise power startup tran model loop standby wake"
 core_benches="input steer bias"
 command="signoff sim bench/crossings.toml $benches --corner $corners -j 4 --out build/signoff/crossings"
 core_command="signoff sim bench/crossings_core.toml $core_benches --corner $corners -j 4 --out build/signoff/crossings_core"
@@ -46,6 +46,13 @@ fi
     echo "| tt_bcs | tt | 1.2 V | 27 °C | bcs |"
     echo
     echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing."
+    echo
+    echo "Bias over every run and sample of the benches of signoff/kaolna.toml, then of the bias bench of signoff/core.toml, from the operating-point lines of their post logs (python3 -m kaolna.opsummary):"
+    echo
+    echo '```'
+    python3 -m kaolna.opsummary build/signoff/crossings || echo "no bias summary"
+    python3 -m kaolna.opsummary build/signoff/crossings_core || echo "no bias summary"
+    echo '```'
     echo
     echo '```'
     cat build/signoff/crossings.log
