@@ -297,3 +297,38 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
      - the lna_drv row would have no margin
      - Still to come with lna_drv drawn and its block row.
      - Listed in signoff/pending.
+   * - R45
+     - Mprep and Mcg1 stand in series between vdd and vg, where 0.37 V is left at ss_hot, so Mcg1 sits 45 mV into triode there and the check, which judged only M1 and Mrc, passes it.
+     - M1 outside 10% in crossing samples
+     - Mcg1's current is folded through an NMOS and a PMOS mirror back into vg, so Mh2 alone stands between vdd and vg; every bias-loop device is judged against its own Vdsat at 50 mV (doc/notes/bias-loops.md).
+     - The operating-point check of every bench (kaolna/opcheck.py LOOP_DEVICES, tests/test_opcheck.py); bias_mirror with 20 samples; runs/crossings.md with the bias summary over every sample.
+   * - R46
+     - The follower-reference loop has 41 to 48° of phase margin, and no bench shows the bias loops' stability.
+     - an underdamped loop that no row sees
+     - Cff2 (26 µm square) from nb to vbn; a loop-gain bench that breaks each loop at its gates behind a unity buffer.
+     - Row bias_loop_pm (loop bench, at least 60° at every corner); fault loop_cap_slip; bench/supply_step.sp recorded in doc/notes/bias-loops.md.
+   * - R47
+     - rfg, src and out leave the chip with no pad and no ESD protection.
+     - every RF figure of a chip that could ship would move
+     - Still to come with the whole macro drawn.
+     - Listed in signoff/pending.
+   * - R48
+     - The top gain of 21.6 to 23.7 dB costs about 3.5 dB of IIP3 that the specification does not need.
+     - linearity against transmitter leakage
+     - Still to come: the top gain re-centred to about 19 dB at its worst corner.
+     - Listed in signoff/pending.
+   * - R49
+     - The two-tone bench drives code 3 past its cubic region and puts one IM3 product outside the band.
+     - a record bench that misreads
+     - Tones at 2140 and 2160 MHz; every code at two levels 5 dB apart in its cubic region; the IM3 slope is checked at 3 ± 0.2.
+     - bench/twotone.sp and kaolna/post_twotone.py (a record bench, no row).
+   * - R50
+     - A fixed drop I·Rs below vq leaves no setting that keeps both Mprep and Mrc 50 mV above their own Vdsat at ss_hot and ff_hot.
+     - the bias-loop rule fails at one end or the other
+     - The PMOS copies at L = 1 µm and 0.2 µA/µm lower Mprep's Vdsat by about 40 mV, which lets a flat 10 µA·Rs drop from vdd serve every corner; a drop that follows Mprep's Vdsat was tried and spent the narrow window at the hot fast corners (doc/notes/bias-loops.md). The standby cut acts on gates.
+     - The operating-point check at five corners, at the crossings and over the samples.
+   * - R51
+     - The rule that the diode from out to vdd must not conduct names no current.
+     - minor: an untestable rule
+     - Still to come with the pads and ESD: at most 10 µA peak at the top-code compression point at ff_hot.
+     - Listed in signoff/pending.

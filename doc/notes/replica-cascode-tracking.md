@@ -27,3 +27,7 @@ With the reference at the follower's density the follower still spread from 2.77
 The first version of the loop took the reference branch's current from Mnr, an NMOS of L = 1 µm on the bench-current reference's gate, whose own length is 4 µm. Its current, and so the drop below vq, rose with temperature: 0.11 V at ss, 1.08 V, −40 °C with bcs passives against 0.27 V at ff, 1.08 V, 105 °C. `make crossings` on commit 00664e1 then refused both crossings: at ff, 1.08 V, 105 °C the replica cascode sat 40 mV above its Vdsat, and at ss, −40 °C with bcs passives the PMOS source left saturation and M1 read 5.40 mA.
 
 Fix: a small PMOS copy Mpr (24 µm / 2 µm, a tenth of Mpd) gives a 10 µA current that does not follow temperature, and Mnr mirrors it from the diode Mnd, both 4 µm / 1 µm at a low density, so Mnr stays saturated with vcg near 0.35 V. Rs is 42 µm (0.25 V at 10 µA) and Md 8 µm, near Mcg1's density. On the schematic leaves (op decks, no mismatch) the replica cascode keeps 63 mV at ff, 1.08 V, 105 °C and 84 mV at ff_hot, and M1 reads 5.64 mA at ss, −40 °C with bcs passives.
+
+## What held and what did not
+
+The common-gate loop held nd a fixed drop below vq only while Mcg1 was saturated, and at the slow corners it was not: Mcg1 stood in series with Mprep between vdd and vg, where 0.37 V is left at ss_hot, so Mcg1 sat 45 mV into triode at ss_hot and Mprep 37 mV into triode at ss, 1.08 V, 105 °C with bcs passives. The operating-point check judged only M1 and Mrc and passed this, and it was behind the two crossing samples at 5.25 and 5.40 mA. The temperature-flat reference branch (Mpr, Mnd, Mnr) held, and so did Rx. A fixed resistor drop held too, now taken from vdd, once the PMOS copies were made L = 1 µm at 0.2 µA/µm to lower their own Vdsat. The circuit that replaced the loop, with one device between vdd and vg and every loop device judged against its own Vdsat, is in bias-loops.md.
