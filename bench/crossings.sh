@@ -19,8 +19,9 @@ $core_command >> build/signoff/crossings.log 2>&1
 core_status=$?
 [ "$status" -eq 0 ] && status=$core_status
 
-# Judge the binding rows; the stretch rows gate nothing
-misses=$(grep -E "^row " build/signoff/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch)," | grep -Ec "missed|not measured")
+# Judge the binding rows. The stretch rows gate nothing, and the rows limited to tt (power,
+# function_typical, standby_typical) hold no limit at a crossing, so they are printed and not judged.
+misses=$(grep -E "^row " build/signoff/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch|power|function_typical|standby_typical)," | grep -Ec "missed|not measured")
 rows=$(grep -Ec "^row " build/signoff/crossings.log)
 if [ "$status" -eq 0 ] && [ "$rows" -gt 0 ] && [ "$misses" -eq 0 ]; then
     verdict=pass
@@ -45,7 +46,7 @@ fi
     echo "| tt_wcs | tt | 1.2 V | 27 °C | wcs |"
     echo "| tt_bcs | tt | 1.2 V | 27 °C | bcs |"
     echo
-    echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing."
+    echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing, and so are the rows that the specification limits at tt alone (power, function_typical, standby_typical), whose limits do not apply at a crossing."
     echo
     echo "Bias over every run and sample of the benches of signoff/kaolna.toml, then of the bias bench of signoff/core.toml, from the operating-point lines of their post logs (python3 -m kaolna.opsummary):"
     echo
