@@ -46,7 +46,7 @@ fi
     echo "| tt_wcs | tt | 1.2 V | 27 °C | wcs |"
     echo "| tt_bcs | tt | 1.2 V | 27 °C | bcs |"
     echo
-    echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing, and so are the rows that the specification limits at tt alone (power, function_typical, standby_typical), whose limits do not apply at a crossing."
+    echo "Verdict: $verdict ($misses binding rows missed or not measured, exit status $status). Stretch rows (s11_spread, nf_top_stretch) are printed and gate nothing, and so are the rows limited to tt (power, function_typical, standby_typical), whose limits do not apply at a crossing."
     echo
     echo "Bias over every run and sample of the benches of signoff/kaolna.toml, then of the bias bench of signoff/core.toml, from the operating-point lines of their post logs (python3 -m kaolna.opsummary):"
     echo
