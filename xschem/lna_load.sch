@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} -200 30 0 1 {name=l_Ct_m sig_type=std_logic lab=vdd}
 T {Tunes Ld = 3.7 nH to 2140 MHz} -160 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=Rp
 w=2u
-l=1.8u
+l=0.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -30,7 +30,8 @@ m=1
 }
 C {devices/lab_pin.sym} 60 -30 0 1 {name=l_Rp_p sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 60 30 0 1 {name=l_Rp_m sig_type=std_logic lab=vdd}
-T {Loaded Q near 3.5} 100 -60 0 0 0.2 0.2 {}
+T {Damps the tank to about 19 dB of top gain,
+which buys IIP3} 100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=Cdec1
 model=cap_cmim
 w=70u
