@@ -4,11 +4,11 @@
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/supplies.spice
 
-* pins gc2 gc1 gc0 as the bits of pattern
-.param pattern=7
-.param gate0={vdd*(pattern-2*floor(pattern/2))}
-.param gate1={vdd*(floor(pattern/2)-2*floor(pattern/4))}
-.param gate2={vdd*floor(pattern/4)}
+* units to the tank; gc2 gc1 gc0 are the bits of units - 1
+.param units=8
+.param gate0={vdd*(units-1-2*floor((units-1)/2))}
+.param gate1={vdd*(floor((units-1)/2)-2*floor((units-1)/4))}
+.param gate2={vdd*floor((units-1)/4)}
 
 * 50 ohm source, noiseless so the source term is added at 290 K
 Vsrc src 0 dc 0 ac 1
@@ -24,19 +24,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* noise at the top code, 1.5 to 3 GHz, first so that its plot is noise1
-op
-ac lin 151 1.5G 3G
-let gain_vs = mag(v(rfout)/v(src))
-wrdata gain_vs.txt gain_vs
-noise v(rfout) vsrc lin 151 1.5G 3G
-setplot noise1
-let onoise_v2hz = onoise_spectrum^2
-wrdata onoise.txt onoise_v2hz
-
-* gain and input impedance of every pin pattern, 1.5 to 3 GHz
-foreach pattern 7 3 1 0 2 4 5 6
-  alterparam pattern=$pattern
+* every pin pattern, the codes first: bias and pins, gain and input impedance, output noise, 1.5 to 3 GHz
+foreach units 8 4 2 1 3 5 6 7
+  alterparam units=$units
   reset
   op
   let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
@@ -44,12 +34,17 @@ foreach pattern 7 3 1 0 2 4 5 6
   let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
   let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
   let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-  wrdata op_p{$pattern}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+  wrdata op_k{$units}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat v(gc0) v(gc1) v(gc2)
   bias_record
   ac lin 151 1.5G 3G
   let gain_db = db(v(rfout)/v(rfin))
+  let gain_vs = mag(v(rfout)/v(src))
   let zin = v(rfin)/((v(src)-v(rfin))/50)
-  wrdata curve_p{$pattern}.txt gain_db zin
+  wrdata curve_k{$units}.txt gain_db gain_vs zin
+  noise v(rfout) vsrc lin 151 1.5G 3G
+  setplot previous
+  let onoise_v2hz = onoise_spectrum^2
+  wrdata noise_k{$units}.txt onoise_v2hz
 end
 .endc
 .end

@@ -2,7 +2,7 @@
 
 <!-- generated -->
 
-kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. It gives about 23 dB of voltage gain into a mixer input at its top code at tt (21.6 dB or more at every corner), and three lower gains 6 dB apart, chosen by three static pins. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every code, and the input match and the noise figure stay nearly the same in every step. The amplifier draws about 10.1 mA from 1.2 V.
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. At its top gain it gives <!-- gain_tt --> dB or more of voltage gain into a mixer input at tt, and <!-- gain_least --> dB or more at every corner. Three static pins set eight gains, of which the four thermometer codes are 6 dB apart. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every pattern and the input match holds. The amplifier draws <!-- power_tt --> mW from 1.2 V at tt, the 100 µA bias current included, and a pin puts it in standby.
 
 The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn core is lna_input, lna_steer and lna_bias. The coils (Lg 9.9 nH, Ls 0.57 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
 
@@ -11,26 +11,47 @@ The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and 
 | Pin | Direction | Condition |
 |---|---|---|
 | rfin | input | 50 Ω source through the series coil Lg. Gain is referred to the voltage at rfin, and input power is the available power of the source. |
-| rfout | output | DC-coupled into the mixer input, 300 fF in parallel with 2 kΩ to vss. It rests at 0.6 V at tt and at 0.4 V or more at every corner. |
-| gc0, gc1, gc2 | input | Static CMOS levels on vdd, thermometer-coded (see operating modes). Each pin was tested through 1 kΩ with 200 ps edges. |
-| ibias | input | 100 µA sunk by the macro from a current source on vdd. The pin rests at 0.47 V at tt and must stay 0.2 V or more below vdd. |
+| rfout | output | DC-coupled into the mixer input, 300 fF in parallel with 2 kΩ to vss. It rests at <!-- rfout_tt --> V at tt and at <!-- rfout_least --> V or more at every corner. |
+| gc0, gc1, gc2 | input | Static CMOS levels on vdd that set the gain (see operating modes). |
+| en | input | Static CMOS level on vdd. High enables the macro, and low puts it in standby. |
+| ibias | input | 100 µA sunk by the macro from a current source on vdd. The pin rests at <!-- ibias_tt --> V at tt and must stay 0.2 V or more below vdd. |
 | vdd | supply | 1.2 V ± 10% through its own bond wire (tested with 1 nH and 0.1 Ω). It feeds the tank, the buffer, the bias and the drivers. |
-| vdd_dump | supply | Same voltage as vdd through its own bond wire. It sinks the signal current that the lower codes steer away from the tank, so you must not join it to vdd on chip. |
+| vdd_dump | supply | Same voltage as vdd through its own bond wire. It sinks the signal current that the lower gains steer away from the tank, so you must not join it to vdd on chip. |
 | vss | ground | Common ground of the macro. |
+
+Every bench drives gc0, gc1, gc2 and en through 1 kΩ, with 200 ps edges where they switch. The rest levels above are those of the curves bench at the top code.
 
 ## Operating modes
 
-The three pins set how many of the eight cascode units send their current to the tank. A fixed unit always does, and the legs of one, two and four units follow gc0, gc1 and gc2. The thermometer codes 3, 2, 1 and 0 steer 8, 4, 2 and 1 units and give the four gains 6.02 dB apart. The other four patterns are legal and steer 3, 5, 6 or 7 units, so they give gains between the codes. The table below comes from one run of the curves bench at tt (`make datasheet`), with the core extracted.
+### Gain
 
-<!-- patterns -->
+The three gain pins set how many of the eight cascode units send their current to the tank. A fixed unit always does, and the legs of one, two and four units follow gc0, gc1 and gc2, so a pattern sends k = 1 + gc0 + 2·gc1 + 4·gc2 units. Every pattern is a supported mode. The gain of k units follows the top gain + 20 log10(k/8) and rises with k at every corner after mismatch, as the rows fine_gain and fine_order of the performance table give. The thermometer codes 3, 2, 1 and 0 (gc2 gc1 gc0 = 111, 011, 001, 000) send 8, 4, 2 and 1 units and give four gains 6.02 dB apart.
 
-Each leg turns its new path on before it turns the old one off, so the cascode node stays well above M1's saturation voltage (about 0.2 V) during a change. The tran bench of the whole sign-off run steps the pins 3, 2, 1, 0 and back up to 3 and gives, for each corner:
+The tables below come from the curves bench at every corner (`make datasheet`), run on the netlists that the whole sign-off run used. Each cell gives the least and the most value across the band, in dB. The gain is:
+
+<!-- modes_gain -->
+
+The noise figure, with the source at 290 K, is:
+
+<!-- modes_nf -->
+
+The noise figure rises as the gain falls. The units that are steered to vdd_dump take their share of the signal current away from the tank, but the noise that the tank, the follower and the mixer load add at rfout stays the same, so it counts against a smaller gain. M1's own noise is divided between the tank and vdd_dump in the same ratio as its signal. The input match holds in every pattern because M1 keeps its bias and every unit stays on: S11 is <!-- modes_s11 --> dB or lower across the band in every pattern at every corner.
+
+Each leg turns its new path on before it turns the old one off, so the cascode node stays well above M1's saturation voltage (about 0.2 V) during a change. The tran bench of the whole sign-off run steps the pins through codes 3, 2, 1, 0 and back up to 3 and gives, for each corner:
 
 <!-- switching -->
 
+### Standby
+
+With en low every bias branch is off, M1 and the follower's sink have their gates at vss, and a switch opens the follower's drain. The table gives the current drawn from vdd and vdd_dump together with en low, beyond the bias current where that is on. It also gives the time from the rising edge of en until M1's and the follower's currents are within 2% and the cascode node within 10 mV of their settled values.
+
+<!-- standby -->
+
+The bias current may be on or off in standby. If en rises before the bias current arrives, the follower still conducts while its sink is off, so it drives a fraction of a milliampere into the mixer load until the bias current flows.
+
 ## Performance
 
-Every row of the specification is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row leaves out: power and function_typical are specified at tt alone. The source column says which netlist made the figure: "extracted core" means lna_input, lna_steer and lna_bias from their extracted layouts with each device's fingers joined (lna_input with its RF transistor model back on every M1 instance) and the other leaves from their schematics with estimated wire loads. "model" means the Verilog-A model, whose parameters are fitted to the transistors at that corner.
+Every row of the specification and every project row is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->, each of which ended SIGNOFF PASS. A row marked "project" is one that signoff/kaolna.toml adds beside the specification. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row's own definition leaves out, such as a row specified at tt alone.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -42,19 +63,25 @@ Every row of the specification is given at each corner below, from the whole `si
 
 <!-- rows -->
 
+The source column says which netlists made a row's figures, as every run folder of the row's bench records them in its cells.spice. It reads "extracted" where every cell came from an extraction, "schematic" where none did, and "extracted and schematic" where some did. "model" means the Verilog-A model, whose parameters are fitted to the transistors at that corner. Each cell's netlist in the two runs is:
+
+<!-- netlists -->
+
+A cell extracted by the project is simulated from its extracted layout with each device's fingers joined, and lna_input with its RF transistor model back on every M1 instance. A schematic cell carries estimated wire loads on its inner nets.
+
 The drawn cells are also judged alone, each on a bench that holds it by itself:
 
 <!-- core -->
 
 ## Curves
 
-The curves below are made by kaolna/datasheet.py from the curves bench at tt (`make datasheet`), with the core extracted.
+The curves below are made by kaolna/datasheet.py from the curves bench at tt (`make datasheet`).
 
 ![Gain per code](plots/gain.png)
 
 ![S11 per code](plots/s11.png)
 
-![Noise figure at code 3](plots/nf.png)
+![Noise figure per code](plots/nf.png)
 
 The step error plot shows every step of every mismatch sample at each corner, from the whole sign-off run named in the performance table.
 
