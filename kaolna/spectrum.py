@@ -171,3 +171,25 @@ def two_tone_products(t, vin, vout, f1, f2, window, balance_tol=0.05):
         "delay_s": float(delay),
         "phase_error_deg": float(np.degrees(np.max(np.abs(residual)))),
     }
+
+
+def tone_amplitudes(t, v, freqs, window, present=()):
+    """Peak amplitudes at freqs, from a window that is coherent with every tone in the signal.
+
+    A large tone that the window does not hold a whole number of times leaks into
+    the bins of small ones, so the window must also fit every tone in present.
+    """
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    present = np.atleast_1d(np.asarray(present, dtype=float))
+    if freqs.size == 0:
+        raise ValueError("no frequency to read")
+    if window is None or len(window) != 2:
+        raise ValueError("a window (start, stop) is needed")
+    if not (np.all(np.isfinite(present)) and np.all(np.isfinite(window))):
+        raise ValueError("non-finite tone or window")
+
+    # Check the window against the tones that are there but not read
+    cycles = present * (float(window[1]) - float(window[0]))
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
+        raise ValueError("window is not a whole number of periods of every tone present")
+    return np.abs(tone_phasors(t, v, freqs, window))

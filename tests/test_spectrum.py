@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kaolna.cubic import fit_a1_a3, iip3_amplitude
-from kaolna.spectrum import tone_phasors, two_tone_products
+from kaolna.spectrum import tone_amplitudes, tone_phasors, two_tone_products
 
 F1, F2 = 2.13e9, 2.15e9
 WINDOW = (20e-9, 120e-9)
@@ -87,3 +87,26 @@ def test_two_tone_unbalanced_input():
     x = 0.1 * np.cos(2 * np.pi * F1 * t) + 0.05 * np.cos(2 * np.pi * F2 * t)
     with pytest.raises(ValueError):
         two_tone_products(t, x, 10 * x, F1, F2, WINDOW)
+
+
+def test_amplitude_of_small_tone_beside_large_one():
+    # A tone 90 dB under a blocker at a frequency that is not one of the two-tone pair
+    t = sample_times()
+    v = 0.5 * np.cos(2 * np.pi * 1.95e9 * t + 0.2) + 1e-5 * np.sin(2 * np.pi * 2.14e9 * t)
+    got = tone_amplitudes(t, v, [2.14e9, 1.95e9], WINDOW, present=[1.95e9])
+    assert got == pytest.approx([1e-5, 0.5], rel=1e-3), f"amplitudes {got}"
+
+
+def test_amplitude_needs_window_coherent_with_every_tone():
+    # 50 ns holds whole periods of 2140 MHz but not of the 1950 MHz blocker, which then swamps the bin
+    t = sample_times()
+    v = 0.5 * np.cos(2 * np.pi * 1.95e9 * t) + 1e-5 * np.cos(2 * np.pi * 2.14e9 * t)
+    assert tone_amplitudes(t, v, [2.14e9], (20e-9, 70e-9))[0] > 1e-3
+    with pytest.raises(ValueError):
+        tone_amplitudes(t, v, [2.14e9], (20e-9, 70e-9), present=[1.95e9])
+    with pytest.raises(ValueError):
+        tone_amplitudes(t, v, [2.14e9], None)
+    with pytest.raises(ValueError):
+        tone_amplitudes(t, v, [], WINDOW)
+    with pytest.raises(ValueError):
+        tone_amplitudes(t, v, [2.14e9], WINDOW, present=[np.nan])
