@@ -5,7 +5,7 @@ CODE ?= 3
 CORNER ?= tt
 CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := lna_input lna_steer lna_bias
+DRAWN := lna_input lna_steer lna_bias lna_load
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 # Stop early without the kit, except for targets that do not use it
 ifeq ($(strip $(PDK_ROOT)),)
@@ -16,7 +16,7 @@ endif
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep crossings extraction clean
+.PHONY: all netlist sim test check signoff signoff-local layout lvs pex model datasheet iip3-sweep tx-band crossings extraction clean
 
 all: netlist
 
@@ -78,18 +78,19 @@ crossings: netlist layout pex
 extraction: netlist layout pex
 	sh bench/extraction.sh
 
-# Datasheet tables and plots from whole runs of this commit and the curves bench at tt
+# Datasheet tables and plots from whole runs of this commit and the curves bench at every corner
 datasheet: netlist layout pex
 	signoff run signoff/kaolna.toml
 	signoff run signoff/core.toml
-	signoff sim signoff/kaolna.toml curves --corner tt -j 1 --out build/datasheet/curves
+	signoff sim signoff/kaolna.toml curves --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/datasheet/curves
 	$(PYTHON) -m kaolna.datasheet
 
-# Behavioural model and its parameter table at every corner, from the model bench
+# Behavioural model and its parameter table at every corner, from the model bench, with the
+# other four patterns' own two tones against their interpolated alpha3 in runs/model-interpolation.md
 model: netlist layout pex
 	mkdir -p build/model
 	openvaf model/kaolna_lna.va -o build/model/kaolna_lna.osdi
-	signoff sim signoff/kaolna.toml model -j 3 --out build/signoff/model
+	$(PYTHON) -m kaolna.model_record
 	for corner in $(MODEL_CORNERS); do \
 	    cp build/signoff/model/spec/model/$$corner/kaolna_lna_$$corner.spice \
 	       build/signoff/model/spec/model/$$corner/kaolna_lna_$$corner.csv build/model/ || exit 1; \
@@ -98,6 +99,10 @@ model: netlist layout pex
 # Two-tone sweep of the model at every corner and code, recorded in runs/
 iip3-sweep: model
 	$(PYTHON) -m kaolna.sweep_record
+
+# Top code with a transmitter tone at every corner, recorded in runs/tx-band.md
+tx-band: netlist layout pex
+	$(PYTHON) -m kaolna.txband_record
 
 clean:
 	rm -rf build

@@ -5,11 +5,12 @@ import sys
 import numpy as np
 
 from kaolna import model, opcheck, steps
+from kaolna.behaviour import CODE_UNITS
 from kaolna.report import emit
 
 SWEEP = tuple(float(level) for level in range(-45, -4))
 TRANSISTOR = (-40.0, -35.0, -30.0)
-COLUMNS = "corner,source,code,pavail_dbm,fund_v,im3_v,iip3_dbm"
+COLUMNS = "corner,source,code,pavail_dbm,fund_v,im3_v,iip3_dbm,units"
 
 
 def table_path(corner):
@@ -34,8 +35,8 @@ def level_iip3(pavail_dbm, fund, im3):
 
 
 def rows(corner, source, code, levels, fund, im3):
-    return [f"{corner},{source},{code},{level:g},{abs(f):.6e},{abs(i):.6e},{level_iip3(level, f, i):.3f}"
-            for level, f, i in zip(levels, fund, im3)]
+    return [f"{corner},{source},{code},{level:g},{abs(f):.6e},{abs(i):.6e},{level_iip3(level, f, i):.3f},"
+            f"{CODE_UNITS[code]}" for level, f, i in zip(levels, fund, im3)]
 
 
 def main():
@@ -48,22 +49,24 @@ def main():
 
         # Sweep the model in every code
         print(f"model: {len(SWEEP)} levels from {SWEEP[0]:g} to {SWEEP[-1]:g} dBm in every code", flush=True)
-        levels = {code: SWEEP for code in steps.CODES}
-        outputs = [f"model_twotone_c{code}_{index}.txt" for code in steps.CODES for index in range(1, len(SWEEP) + 1)]
-        model.run_deck(folder, "sweep", model.model_deck(osdi, card, header, levels, ac=False), outputs)
+        codes = sorted(steps.CODES, reverse=True)
+        levels = {CODE_UNITS[code]: SWEEP for code in codes}
+        outputs = [f"model_twotone_k{units}_{index}.txt" for units in levels for index in range(1, len(SWEEP) + 1)]
+        deck = model.model_deck(osdi, card, header, levels, patterns=list(levels), ac=False)
+        model.run_deck(folder, "sweep", deck, outputs)
         extrapolated = {}
-        for code in sorted(steps.CODES, reverse=True):
-            amps, fund, im3 = model.products(folder, f"model_twotone_c{code}", len(SWEEP))
+        for code in codes:
+            amps, fund, im3 = model.products(folder, f"model_twotone_k{CODE_UNITS[code]}", len(SWEEP))
             lines += rows(corner, "model", code, SWEEP, fund, im3)
 
             # Extrapolate from the lower level of the model bench
-            index = SWEEP.index(model.LEVELS[code][0])
+            index = SWEEP.index(model.LEVELS[CODE_UNITS[code]][0])
             extrapolated[code] = level_iip3(SWEEP[index], fund[index], im3[index])
             print(f"model code {code}: IIP3 {extrapolated[code]:.2f} dBm from {SWEEP[index]:g} dBm", flush=True)
 
         # Put transistor points beside the top code
         print(f"transistors: code 3 at {', '.join(f'{level:g}' for level in TRANSISTOR)} dBm", flush=True)
-        outputs = ["op_c3.txt", "ac_c3.txt"] + [f"twotone_c3_{index}.txt" for index in range(1, len(TRANSISTOR) + 1)]
+        outputs = ["op_c3.txt"] + [f"twotone_c3_{index}.txt" for index in range(1, len(TRANSISTOR) + 1)]
         model.run_deck(folder, "transistor_c3", model.transistor_deck(3, header, netlist, TRANSISTOR), outputs)
         opcheck.require(folder / "op_c3.txt", vdd)
         amps, fund, im3 = model.products(folder, "twotone_c3", len(TRANSISTOR))

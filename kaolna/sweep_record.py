@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from kaolna import steps
+from kaolna.behaviour import CODE_UNITS, TONES
 from kaolna.model import LEVELS
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -61,7 +62,8 @@ def main():
                 return float(row["iip3_dbm"])
         raise KeyError(f"no {source} point at {corner}, code {code}, {level:g} dBm")
 
-    iip3 = {(corner, code): at(corner, "model", code, LEVELS[code][0]) for corner in CORNERS for code in steps.CODES}
+    iip3 = {(corner, code): at(corner, "model", code, LEVELS[CODE_UNITS[code]][0])
+            for corner in CORNERS for code in steps.CODES}
     worst = min(iip3[(corner, 3)] for corner in CORNERS)
     verdict = "pass" if worst >= LIMIT_DBM else "fail"
 
@@ -73,7 +75,8 @@ def main():
         "    " + " ".join(COMMAND),
         "",
         "The model of each corner is the table that `make model` fitted at that corner (build/model/). Every code "
-        "is swept with two tones at 2120 and 2140 MHz, from −45 to −5 dBm available from 50 Ω each, in 1 dB steps. "
+        f"is swept with two tones at {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz, from −45 to −5 dBm available "
+        "from 50 Ω each, in 1 dB steps. "
         "The transistors of the same corner are run at code 3 at three levels beside it. runs/iip3-sweep.csv holds "
         "every point.",
         "",
