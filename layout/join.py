@@ -94,8 +94,6 @@ def read_schematic(path):
         device["l"] = size(device, "l", path)
         device["finger_w"] = device["w"] / device["fingers"]
         devices.append(device)
-    if not devices:
-        raise JoinError(f"{path}: no transistor")
     return subckt_name(lines, path), devices
 
 

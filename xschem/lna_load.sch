@@ -123,12 +123,3 @@ m=1
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l_Rdump_p sig_type=std_logic lab=ddmp}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l_Rdump_m sig_type=std_logic lab=vss}
 T {damps it} 2440 -60 0 0 0.2 0.2 {}
-T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 60 0 0 0.3 0.3 {}
-C {devices/capa.sym} -200 200 0 0 {name=Cwout
-m=1
-value=6f
-}
-C {devices/lab_pin.sym} -200 170 0 1 {name=l_Cwout_p sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -200 230 0 1 {name=l_Cwout_m sig_type=std_logic lab=vss}
-T {strap over Ct and Rp, about 60 um of metal3,
-while the top level loads the route to the coil} -160 140 0 0 0.2 0.2 {}
