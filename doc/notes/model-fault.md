@@ -37,3 +37,7 @@ With Cex 15 µm the top gain rose by about 3 dB and iip3_top fell to about −7.
 | rfout wire load entered as 700 fF | −12.59 to −14.56 dBm, every corner missed, IM3 slopes within 3.0 ± 0.2 |
 
 The planted fault is now the 700 fF slip (tests/faults/rfout_load_700f.patch), a wire load 35 times too large. It is a slip in a capacitor that the whole-macro layout will remove, so it has to be replaced once the routes are drawn.
+
+## After the top gain was re-centred
+
+With the tank damped for linearity (doc/notes/linearity.md) the 700 fF load left iip3_top at −8.2 to −10.5 dBm, inside its limit, so the planted fault went back to the 2 pF slip, which gives −14.0 to −16.6 dBm at the five corners with every IM3 slope within 3.00 to 3.11 (`signoff sim signoff/kaolna.toml model` in a trial copy of commit eb36f13). Slips tried on that circuit first, each in a trial copy: Cex's bottom plate on vss instead of src (−4.3 and −5.7 dBm at tt and ss_hot, model_gain 0.06 and 0.10 dB), the 4-unit leg's gate-line capacitor a tenth of its width (IIP3 within 0.4 dB of the design), the tank damping Rp ten times long or open (the two-tone reading refuses the levels, so the row would have no figure), and the decaps of lna_load 27 µm instead of 70 µm (the drawn cell then shorts out to vdd, so LVS stops the build). The rfout wire load is an estimate that goes once the core is drawn whole, so a model-moving slip that survives that extraction is still to come.
