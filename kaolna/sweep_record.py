@@ -36,17 +36,35 @@ def read_corner(corner):
         return list(csv.DictReader(handle))
 
 
+def failed_record(run_on, reasons):
+    """Record of a sweep that did not complete, with what failed."""
+    lines = ["# IIP3 sweep", "",
+             f"Written by kaolna/sweep_record.py (make iip3-sweep) from a run on commit {run_on}, using the command", "",
+             "    " + " ".join(COMMAND), "",
+             "Verdict: fail. The sweep did not complete, so no IIP3 is given:", ""]
+    lines += [f"- {reason}" for reason in reasons]
+    RECORD.parent.mkdir(exist_ok=True)
+    RECORD.write_text("\n".join(lines) + "\n")
+    print(f"iip3-sweep: fail; wrote {RECORD}", flush=True)
+
+
 def main():
     run_on = commit()
 
-    # Run the sweep at every corner
+    # Run the sweep at every corner, and record a failure as such
     print("running: " + " ".join(COMMAND), flush=True)
     result = subprocess.run(COMMAND)
-    rows = []
+    rows, reasons = [], []
     for corner in CORNERS:
-        rows += read_corner(corner)
+        try:
+            rows += read_corner(corner)
+        except (OSError, csv.Error) as error:
+            reasons.append(str(error))
     if result.returncode != 0:
-        sys.exit(f"signoff sim exited with {result.returncode}")
+        reasons.append(f"signoff sim exited with {result.returncode}")
+    if reasons or not rows:
+        failed_record(run_on, reasons or ["no sweep point was written"])
+        sys.exit(1)
 
     # Write the whole sweep for plots
     TABLE.parent.mkdir(exist_ok=True)
@@ -97,7 +115,9 @@ def main():
     # Top code every 5 dB, with the transistor points
     lines += ["", "## Top code", "",
               "Output amplitudes of one fundamental and the mean IM3 product at rfout, and the IIP3 extrapolated from "
-              "each level. Above about −20 dBm the cubic model compresses, so only the low levels extrapolate.", "",
+              "each level. The model holds where IM3 rises 3 dB per dB. Above about −20 dBm its cubic term outgrows "
+              "the linear one and its output runs away from the transistors', which compress, so only the low levels "
+              "extrapolate and the model is not a compression model.", "",
               "| Corner | Source | Pin (dBm) | Fundamental (mV) | IM3 (µV) | IIP3 (dBm) |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for row in rows:
