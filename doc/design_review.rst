@@ -210,13 +210,13 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R27
      - model_gain is fitted and compared on the same seven band points, so it cannot show a wrong band shape.
      - the model misleads off the band
-     - Still to come with the model of all eight patterns: fit on one grid, compare on another from 1920 to 2400 MHz.
-     - Listed in signoff/pending.
+     - The model is fitted from 1800 to 2600 MHz on a 20 MHz grid and compared on its own grid from 1921 to 2399 MHz, in all eight patterns; the bench refuses a comparison point on the fitting grid.
+     - model_gain (model bench); tests/test_behaviour.py.
    * - R28
      - The datasheet's source column is a fixed word.
      - a claim that cannot fail
-     - Still to come: the source read from the run's own record of each cell's netlist.
-     - Listed in signoff/pending.
+     - The datasheet reads each row's source from the cells.spice header of every run folder of its bench; the model's two figures are "model".
+     - tests/test_datasheet.py; doc/datasheet.md.
    * - R29
      - lna_drv, lna_load and lna_buf were simulated with no wire loads.
      - breaks the schematic rule
@@ -225,8 +225,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R30
      - The logic fault was not listed as not applicable, and the rfout fault was called a unit slip.
      - a fault list that says more than it does
-     - Still to come with the whole macro, where the rfout fault is replaced.
-     - Listed in signoff/pending.
+     - signoff/kaolna.toml says beside its faults that no logic fault is planted because the IP has no logic; the rfout fault is described as an estimated wire load entered as 2 pF instead of 20 fF. A model-moving slip that survives the whole-core extraction is still to come.
+     - The faults check; doc/notes/model-fault.md; the rest listed in signoff/pending.
    * - R31
      - make crossings ran five benches without samples.
      - a crossing failure hides
@@ -235,8 +235,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R32
      - The sweep record called the cubic's runaway compression, and a failed sweep wrote no record.
      - a wrong statement
-     - Still to come with the model's stated input range.
-     - Listed in signoff/pending.
+     - The sweep record says that the model's cubic runs away where the transistors compress, a failed sweep writes a record that says it failed, and the datasheet states the model's frequency and input-level range.
+     - tests/test_sweep_record.py; runs/iip3-sweep.md; doc/datasheet.md.
    * - R33
      - make sim CODE=N ran noise at code 3 only.
      - a command does less than it says
@@ -245,8 +245,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R34
      - README figures did not match their run's values, the resnoise figure named no run, and a missing corner printed "not run".
      - figures that do not name their run
-     - README figures rounded from the run's values and named by run.
-     - README.
+     - README and datasheet figures come from named runs; the datasheet takes its commit from git, stops on a missing figure and is built only from runs whose last line was SIGNOFF PASS.
+     - tests/test_datasheet.py; README.
    * - R35
      - matplotlib was in no install line, and PDK_ROOT defaulted to a machine path.
      - a fresh machine fails
@@ -255,8 +255,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R36
      - The model decodes any pattern with gc2 high as code 3.
      - the model disagrees with the datasheet
-     - Still to come with the model of all eight patterns.
-     - Listed in signoff/pending.
+     - The model decodes each pin on its own and has a parameter set for each of the eight patterns.
+     - tests/test_behaviour.py (every pattern against its formulas); model_gain over the eight patterns.
    * - R37
      - Valid Touchstone 1.1 files were refused and a negative frequency or a non-text file was not.
      - wrong figures or a crash
@@ -275,8 +275,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R40
      - A second-order band-pass misses the circuit by 0.58 dB off the band.
      - model_gain would fail on a held-out grid
-     - Still to come with the model of all eight patterns.
-     - Listed in signoff/pending.
+     - The model's output is the tank's band-pass applied to a polynomial of the voltage across its own input capacitor, so it follows the fourth-order response.
+     - model_gain on the held-out grid at every corner (0.08 dB or less on the trial runs).
    * - R41
      - No unit width at L = 0.3 µm gives both VGS of 0.72 V at ss_hot and r_o of 28·Z_T.
      - m1_headroom or the steps fail
@@ -315,8 +315,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R48
      - The top gain of 21.6 to 23.7 dB costs about 3.5 dB of IIP3 that the specification does not need.
      - linearity against transmitter leakage
-     - Still to come: the top gain re-centred to about 19 dB at its worst corner.
-     - Listed in signoff/pending.
+     - The tank damped by a 0.8 µm Rp: the top gain is 18.3 dB at its worst corner and band edge, and the IIP3 at code 3 −4.4 dBm or better on the transistors, 0.4 dB short of the −4 dBm target at ss_hot (doc/notes/linearity.md).
+     - iip3_top; bench/twotone.sp; runs/tx-band.md.
    * - R49
      - The two-tone bench drives code 3 past its cubic region and puts one IM3 product outside the band.
      - a record bench that misreads
@@ -332,3 +332,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
      - minor: an untestable rule
      - Still to come with the pads and ESD: at most 10 µA peak at the top-code compression point at ff_hot.
      - Listed in signoff/pending.
+   * - R52
+     - README and the datasheet say that the noise figure holds in every step, while it rises as the gain falls.
+     - a claim that a user's first run contradicts
+     - Both say that the match and M1's own noise hold, and the datasheet gives the noise figure of every pattern at every corner.
+     - The curves bench at every corner (make datasheet); doc/datasheet.md.

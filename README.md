@@ -73,7 +73,7 @@ The klayout module is used by the layout scripts, which run it under $PYTHON_EXE
 
 ## Behavioural model
 
-The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. `make model` fits it to the transistors at every corner and writes a parameter card a corner into build/model/; doc/datasheet.md describes its form and range. You instantiate it in ngspice as follows:
+The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. It models all eight pin patterns, from 1800 to 2600 MHz and at input levels where the transistors' IM3 rises 3 dB per dB (up to −35 dBm per tone at the top code, −30 dBm below), and holds rfout at vss in standby. Above about −20 dBm its cubic runs away where the transistors compress, so it is no compression model. `make model` fits it to the transistors at every corner and writes a parameter card a corner into build/model/; doc/datasheet.md describes its form. You instantiate it in ngspice as follows:
 
 ```
 .include build/model/kaolna_lna_tt.spice

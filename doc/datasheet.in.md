@@ -89,27 +89,31 @@ The step error plot shows every step of every mismatch sample at each corner, fr
 
 ## Linearity
 
-The two-tone intercept is given in available power from 50 Ω per tone, with tones at 2120 and 2140 MHz. It is limited by the output stage at the top code and improves by a few dB in each lower code. The table is the model's, from runs/iip3-sweep.md (`make iip3-sweep`), extrapolated at the levels where IM3 rises 3 dB per dB. The model is fitted to the transistors at each corner, and the transistor points of the same run give the same IIP3 within 0.15 dB at −40 and −35 dBm. At −30 dBm they read up to 1.2 dB lower, because the top code's output stage has left its cubic region there.
+The two-tone intercept is given in available power from 50 Ω per tone, with tones at 2140 and 2160 MHz, 20 MHz apart in the band. It is limited by the output stage at the top code: the swing at out acts on the cascode units and the follower, so the IIP3 follows the top gain almost dB for dB (doc/notes/linearity.md). It improves by a few dB in each lower code. The table is the model's, from runs/iip3-sweep.md (`make iip3-sweep`), extrapolated at the levels where IM3 rises 3 dB per dB, and the record puts the transistor points of the same run beside the model.
 
 <!-- iip3 -->
 
-The plot shows one tone and its IM3 product at rfout against input power at the top code, for the model (lines) and the transistors (points). Above about −20 dBm per tone the amplifier compresses, and the cubic model no longer follows it.
+The plot shows one tone and its IM3 product at rfout against input power at the top code, for the model (lines) and the transistors (points). Above about −20 dBm per tone the transistors compress, while the model's cubic term outgrows its linear one and runs away, so the model is not a compression model.
 
 ![IIP3 sweep](plots/iip3.png)
 
+## With the transmitter on
+
+A W-CDMA handset's own transmitter, in the band-I transmit band of 1920 to 1980 MHz, reaches the LNA through the duplexer. runs/tx-band.md (`make tx-band`) records the transistors at the top code at every corner with a tone at 1950 MHz: the out-of-band IIP3 of tones at 1950 and 1760 MHz, whose IM3 product falls at 2140 MHz, referred to the in-band gain, and the level of a 1950 MHz blocker that compresses a −50 dBm signal at 2140 MHz by 1 dB. On the re-centred circuit the out-of-band IIP3 is −4.0 dBm or better and the 1 dB blocker level −19.0 dBm or better at every corner, both at ss_cold or ss_hot, from the record's run on commit 8b8ff2f with uncommitted changes of the model and benches (the circuit was that of the commit).
+
 ## Behavioural model
 
-The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. In each gain code it presents a series R-L-C at rfin, fitted to the transistor input impedance over the band, and drives rfout with an ideal source of vrest + a1·v + a3·v³ of the rfin voltage, where the linear term passes a second-order band-pass of fitted centre and Q. Its coefficients hold only into the mixer-input load they were fitted in (300 fF ‖ 2 kΩ). `make model` compiles it with OpenVAF and writes one parameter table a corner into build/model/. You instantiate it in ngspice as follows:
+The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. It decodes each gain pin against vth, so all eight patterns are modelled, each with its own parameters named by its units k = 1 + gc0 + 2·gc1 + 4·gc2. In each pattern it presents a series R-L-C at rfin, fitted to the transistor input impedance from 1800 to 2600 MHz, and drives rfout with an ideal source of vrest plus the tank's band-pass applied to b1·vc + b3·vc³, where vc is the voltage across its own series capacitor, as M1's gate sees it. b1 and b3 reproduce the transistors' alpha1 and alpha3 at the tones exactly, with alpha3's sign against alpha1's. The four thermometer codes take alpha3 from their own two-tone runs, and the four other patterns take it interpolated in k between the codes on either side (runs/model-interpolation.md compares it with their own two-tone runs). With en low rfout is held at vss. Its coefficients hold only into the mixer-input load they were fitted in (300 fF ‖ 2 kΩ), from 1800 to 2600 MHz, and at input levels where the transistors' IM3 rises 3 dB per dB (up to −35 dBm per tone at the top code and −30 dBm below, as the model bench checks). `make model` compiles it with OpenVAF and writes one parameter card a corner into build/model/. You instantiate it in ngspice as follows:
 
 ```
 .include build/model/kaolna_lna_tt.spice
-Nlna rfin rfout gc0 gc1 gc2 0 kaolna_model
+Nlna rfin rfout gc0 gc1 gc2 en 0 kaolna_model
 .control
 pre_osdi build/model/kaolna_lna.osdi
 .endc
 ```
 
-The model reads only the four thermometer codes. It is judged by two rows of the performance table: iip3_top from its own two-tone run, and model_gain, its largest gain difference from the transistors over the band and the four codes.
+It is judged by two rows of the performance table: iip3_top from its own two-tone run at the top code, and model_gain, its largest gain difference from the transistors in all eight patterns on a frequency grid from 1921 to 2399 MHz that the fit did not use.
 
 ## Layout
 
@@ -117,10 +121,13 @@ The model reads only the four thermometer codes. It is judged by two rows of the
 |---|---|
 | lna_input | 127.2 × 41.2 µm |
 | lna_steer | 59.4 × 26.0 µm |
-| lna_bias | 162.8 × 209.5 µm |
+| lna_bias | 213.6 × 140.4 µm |
+| lna_load | 289.8 × 152.4 µm |
 
 ![lna_input](lna_input.png)
 
 ![lna_steer](lna_steer.png)
 
 ![lna_bias](lna_bias.png)
+
+![lna_load](lna_load.png)
