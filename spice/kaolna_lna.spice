@@ -15,10 +15,11 @@ Xbias ibias en vg vq vbn vdd vss lna_bias
 Xbuf out rfout vbn en vdd vss lna_buf
 
 * estimated loads of the top-level routes between leaves and to the pads, which no layout draws yet;
-* the undrawn leaves carry their inner wiring and the routes of gl*, gd*, vq and vbn
+* lna_drv, still a schematic, carries its inner wiring and the routes of gl*, gd* and vq
 Cwrfg rfg vss 30f
 Cwsrc src vss 20f
 Cwcasc casc vss 20f
 Cwout out vss 30f
 Cwrfout rfout vss 20f
+Cwvbn vbn vss 20f
 .ends kaolna_lna

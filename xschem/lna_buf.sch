@@ -75,25 +75,3 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l_Mip_d sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l_Mip_g sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l_Mip_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l_Mip_b sig_type=std_logic lab=vdd}
-T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 160 0 0 0.3 0.3 {}
-C {devices/capa.sym} -200 240 0 0 {name=Cwout
-m=1
-value=5f
-}
-C {devices/lab_pin.sym} -200 210 0 1 {name=l_Cwout_p sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -200 270 0 1 {name=l_Cwout_m sig_type=std_logic lab=vss}
-T {gate strap across Msf, about 50 um of metal2} -240 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 240 0 0 {name=Cwrfout
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 200 210 0 1 {name=l_Cwrfout_p sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} 200 270 0 1 {name=l_Cwrfout_m sig_type=std_logic lab=vss}
-T {Msf source and Msink drain straps} 160 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 240 0 0 {name=Cwvbn
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 600 210 0 1 {name=l_Cwvbn_p sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l_Cwvbn_m sig_type=std_logic lab=vss}
-T {sink bias from the bias cell, about 200 um of metal2} 560 180 0 0 0.2 0.2 {}
