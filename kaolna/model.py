@@ -103,7 +103,7 @@ def _two_tone_runs(levels, prefix, tran=TRAN):
     return lines
 
 
-def _op_record(name):
+def op_record(name):
     """Operating point and its record for opcheck; bias_record writes bias_op.txt beside it."""
     return ["op",
             "let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]",
@@ -147,7 +147,7 @@ def transistor_ac_deck(header, netlist):
     """Deck of the transistors in every pattern: bias, the fitting grid and the held-out grid."""
     body = []
     for units in PATTERNS:
-        body += _pattern(units) + _op_record(f"op_k{units}.txt") + [f"shell mv bias_op.txt bias_op_k{units}.txt"]
+        body += _pattern(units) + op_record(f"op_k{units}.txt") + [f"shell mv bias_op.txt bias_op_k{units}.txt"]
         body += _ac_runs(FIT_GRID, f"ac_k{units}") + _ac_runs(HELD_OUT, f"held_k{units}") + [""]
     return _transistor_deck("transistors in every pin pattern, AC", header, netlist, body)
 
@@ -163,7 +163,7 @@ def transistor_two_tone_deck(header, netlist, runs):
 def transistor_deck(code, header, netlist, levels):
     """Deck of one thermometer code on the transistors: bias and two-tone levels, for the sweep."""
     units = CODE_UNITS[code]
-    body = _pattern(units) + _op_record(f"op_c{code}.txt") + _two_tone_runs(levels, f"twotone_c{code}")
+    body = _pattern(units) + op_record(f"op_c{code}.txt") + _two_tone_runs(levels, f"twotone_c{code}")
     return _transistor_deck(f"transistors at code {code}", header, netlist, body)
 
 

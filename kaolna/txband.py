@@ -3,14 +3,12 @@
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kaolna import cubic, opcheck
+from kaolna import cubic, model, opcheck
 from kaolna.behaviour import check_slope
 from kaolna.report import emit
 from kaolna.spectrum import tone_amplitudes
@@ -43,8 +41,6 @@ BLOCKER_FINE = 1.0
 BLOCKER_RANGE = (-45.0, 6.0)
 
 RESULT = "txband.json"
-OP_VECTORS = ("v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) "
-              "i_follower m1_vds m1_vdsat rc_vds rc_vdsat")
 
 
 def emf(pavail_dbm, rs=SOURCE_OHMS):
@@ -228,18 +224,11 @@ option numdgt=9
 
 
 def _op_body():
-    return ["op",
-            "let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]",
-            "let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]",
-            "let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]",
-            "let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]",
-            "let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]",
-            f"wrdata op_c3.txt {OP_VECTORS}",
-            "bias_record",
-            f"ac lin 3 {OTHER:g} {RX:g}",
-            "let gain = v(rfout)/v(rfin)",
-            "let zin = v(rfin)/((v(src)-v(rfin))/50)",
-            "wrdata ac.txt gain zin"]
+    return model.op_record("op_c3.txt") + [
+        f"ac lin 3 {OTHER:g} {RX:g}",
+        "let gain = v(rfout)/v(rfin)",
+        "let zin = v(rfin)/((v(src)-v(rfin))/50)",
+        "wrdata ac.txt gain zin"]
 
 
 def _tran_body(name, tx_dbm=None, other_dbm=None, rx_dbm=None):
@@ -263,19 +252,7 @@ class Bench:
 
     def run(self, body, outputs):
         self.count += 1
-        name = f"txband_{self.count}"
-        for output in outputs:
-            (self.folder / output).unlink(missing_ok=True)
-        (self.folder / f"{name}.sp").write_text(_deck(self.header, self.netlist, body))
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        text = (self.folder / f"{name}.log").read_text()
-        errors = [line for line in text.splitlines()
-                  if re.search(r"^\s*error|simulation\(s\) aborted|timestep too small", line, re.I)]
-        missing = [output for output in outputs if not (self.folder / output).is_file()]
-        if result.returncode != 0 or errors or missing:
-            raise RuntimeError(f"{name}: ngspice exit {result.returncode}, errors {errors[:3]}, missing {missing}")
+        model.run_deck(self.folder, f"txband_{self.count}", _deck(self.header, self.netlist, body), outputs)
 
     def wave(self, name):
         return read_wrdata(self.folder / name)
