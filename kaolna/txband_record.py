@@ -5,6 +5,7 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 import time
 from pathlib import Path
 
@@ -105,8 +106,8 @@ def write_record(path, results, errors, run_on, minutes, general=()):
         f"The run took {minutes:.1f} minutes. {verdict}",
         "",
         "The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture "
-        "(bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells (lna_input, "
-        "lna_steer, lna_bias) are simulated from their extracted netlists in build/joined/ and the others from "
+        "(bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells ("
+        f"{', '.join(drawn_cells())}) are simulated from their extracted netlists and the others from "
         f"their schematics. The transmitter tone is at {txband.TX / 1e6:g} MHz. Every tone is read from the window "
         f"{txband.WINDOW[0] * 1e9:g} to {txband.WINDOW[1] * 1e9:g} ns of a transient with a 10 ps largest step, "
         "which holds a whole number of periods of every tone and product. The bias is checked with "
@@ -193,6 +194,12 @@ def write_record(path, results, errors, run_on, minutes, general=()):
     Path(path).parent.mkdir(exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return failed
+
+
+def drawn_cells(config="signoff/kaolna.toml"):
+    """Cells that signoff/kaolna.toml simulates from an extracted netlist."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if "extracted" in cell]
 
 
 def main():
