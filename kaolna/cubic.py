@@ -40,6 +40,24 @@ def _levels(amps, *series):
     return amps, arrays
 
 
+def refer_to_fundamental(fund, im3):
+    """Fundamental and IM3 of each level with the fundamental made positive.
+
+    The sign that a two-tone reading gives a product follows the circuit's phase
+    at the tones, and near 90 degrees it turns between levels for both products
+    together. Only IM3's sign against the fundamental's at the same level tells
+    compression from expansion, so each level is referred to its own fundamental.
+    """
+    fund = np.atleast_1d(np.asarray(fund, dtype=float))
+    im3 = np.atleast_1d(np.asarray(im3, dtype=float))
+    if fund.shape != im3.shape:
+        raise ValueError("fundamental and IM3 counts differ")
+    if np.any(fund == 0.0) or not np.all(np.isfinite(fund)):
+        raise ValueError("a fundamental is zero or not finite, so its sign is undecided")
+    sign = np.sign(fund)
+    return fund * sign, im3 * sign
+
+
 def _same_signs(fund, im3):
     """Refuse products whose sign changes between levels: that is not a cubic."""
     if np.any(fund == 0.0) or np.any(im3 == 0.0):

@@ -270,7 +270,8 @@ def products(folder, prefix, count):
         amps.append(found["amp_in"])
         fund.append(found["fund_out"])
         im3.append((found["im3_low"] + found["im3_high"]) / 2.0)
-    return amps, fund, im3
+    fund, im3 = cubic.refer_to_fundamental(fund, im3)
+    return amps, fund.tolist(), im3.tolist()
 
 
 def cubic_fit(folder, prefix, label):

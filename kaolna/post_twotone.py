@@ -28,6 +28,7 @@ def code_figures(folder, code):
         im3.append((products["im3_low"] + products["im3_high"]) / 2)
 
     # Refuse levels outside the cubic region, then refer to available power through the circuit's own Zin
+    fund, im3 = cubic.refer_to_fundamental(fund, im3)
     slope = cubic.im3_slope(amps, im3)
     behaviour.check_slope(slope, code)
     a1, a3 = cubic.fit_a1_a3(amps, fund, im3)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kaolna.cubic import (available_power_dbm, fit_a1_a3, harmonics, iip3_amplitude,
-                          iip3_dbm, im3_slope, two_tone)
+                          iip3_dbm, im3_slope, refer_to_fundamental, two_tone)
 
 A1, A2, A3 = 10.0, 3.0, -30.0
 
@@ -157,3 +157,19 @@ def test_available_power_refuses_negative_resistance(zin):
 def test_available_power_keeps_positive_resistance(zin, dbm):
     # Negative reactance and a nearly lossless input stay valid
     assert available_power_dbm(1.0, zin) == pytest.approx(dbm, abs=1e-4)
+
+
+def test_levels_referred_to_their_fundamental():
+    # A reading near 90 degrees turns both products of one level; referred to the fundamental they agree
+    fund, im3 = refer_to_fundamental([-6.502e-3, 11.544e-3], [1.594e-6, -9.205e-6])
+    assert fund.tolist() == [6.502e-3, 11.544e-3] and im3.tolist() == [-1.594e-6, -9.205e-6]
+    assert im3_slope([5.666e-3, 10.069e-3], im3) == pytest.approx(3.04, abs=0.01)
+
+
+def test_referring_keeps_a_real_sign_change_and_refuses_a_zero():
+    # An IM3 that really turns against its fundamental still turns after referring
+    fund, im3 = refer_to_fundamental([6.5e-3, 11.5e-3], [1.6e-6, -9.2e-6])
+    with pytest.raises(ValueError, match="IM3 changes sign"):
+        im3_slope([5.7e-3, 10.1e-3], im3)
+    with pytest.raises(ValueError, match="zero"):
+        refer_to_fundamental([0.0, 1e-3], [1e-6, 2e-6])
