@@ -23,7 +23,9 @@ core_status=$?
 # function_typical, standby_typical) hold no limit at a crossing, so they are printed and not judged.
 misses=$(grep -E "^row " build/signoff/crossings.log | grep -Ev "^row (s11_spread|nf_top_stretch|power|function_typical|standby_typical)," | grep -Ec "missed|not measured")
 rows=$(grep -Ec "^row " build/signoff/crossings.log)
-if [ "$status" -eq 0 ] && [ "$rows" -gt 0 ] && [ "$misses" -eq 0 ]; then
+# signoff sim exits 1 when any row misses, the rows left out above included, so only a status
+# above 1 (a run that could not be made) fails the record by itself
+if [ "$status" -le 1 ] && [ "$rows" -gt 0 ] && [ "$misses" -eq 0 ]; then
     verdict=pass
 else
     verdict=fail
