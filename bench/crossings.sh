@@ -31,12 +31,13 @@ else
     verdict=fail
 fi
 
-# Record the command, every figure and the verdict
+# Record the command, every figure and the verdict; name the commit before the record is rewritten
+commit=$(git describe --always --dirty)
 drawn=$(python3 -c "import tomllib; print(', '.join(c['name'] for c in tomllib.load(open('signoff/kaolna.toml', 'rb')).get('cell', []) if 'extracted' in c))")
 {
     echo "# Crossings"
     echo
-    echo "Written by bench/crossings.sh (make crossings) at commit $(git describe --always --dirty), with the drawn cells ($drawn) from their extracted netlists and the other leaves from their schematics. The benches that ran are $benches of signoff/kaolna.toml and $core_benches of signoff/core.toml, every one with the mismatch samples of its rows, from the commands"
+    echo "Written by bench/crossings.sh (make crossings) at commit $commit, with the drawn cells ($drawn) from their extracted netlists and the other leaves from their schematics. The benches that ran are $benches of signoff/kaolna.toml and $core_benches of signoff/core.toml, every one with the mismatch samples of its rows, from the commands"
     echo
     echo "    $command"
     echo "    $core_command"

@@ -1,6 +1,6 @@
 # kaolna
 
-kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1, 3 and 6 dB in codes 2, 1 and 0. A static pin en puts the macro in standby.
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.3, 3.8 and 7.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
 
 ```
  vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
@@ -17,39 +17,41 @@ kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), de
 
 ## Results
 
-Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and so is the noise-figure stretch row. The figures are the worst over the corners and, for the rows with samples, over 20 fixed-seed mismatch samples at each corner, from the whole `signoff run` of both configurations in CI on a clean clone of commit 3678f36, whose last lines were SIGNOFF PASS with every planted fault caught. lna_input, lna_steer and lna_bias are simulated from their extracted layouts with each device's fingers joined, and lna_drv, lna_load and lna_buf from their schematics with estimated wire loads, which is why signoff prints every row "met on the schematic". doc/datasheet.md gives every row at every corner.
+Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and so is the noise-figure stretch row. The figures are the worst over the corners and over 20 fixed-seed mismatch samples where a row has them, from the whole `signoff run` of both configurations in CI on a clean clone of commit 97903ea, whose last lines were SIGNOFF PASS with every planted fault caught. lna_input, lna_steer, lna_bias, lna_load and lna_buf are simulated from their extracted layouts (fingers joined), and lna_drv from its schematic with estimated wire loads, which is why signoff prints every row "met on the schematic". doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 21.62 dB | ss_hot | extracted core |
-| gain_step | 4.5 to 7.5 dB | 5.65 to 6.67 dB | ff_cold sample 20 | extracted core |
-| gain_range | 16 to 20 dB | 17.27 to 18.29 dB | ss_hot sample 13 | extracted core |
+| gain_top | at least 16 dB | 18.21 dB | ff_hot | extracted core |
+| gain_step | 4.5 to 7.5 dB | 5.74 to 6.41 dB | ff_cold sample 20 | extracted core |
+| gain_range | 16 to 20 dB | 17.49 to 18.16 dB | ss_hot sample 13 | extracted core |
 | s11 | at most −10 dB | −14.82 dB | ff_cold | extracted core |
-| s11_spread (stretch) | at most 1 dB | 4.01 dB, missed | tt | extracted core |
-| stability | μ at least 1 | 1.483 | ss_hot | extracted core |
-| nf_top | at most 4.5 dB | 2.50 dB | ss_hot | extracted core |
-| nf_top_stretch | at most 3 dB | 2.50 dB | ss_hot | extracted core |
-| iip3_top | at least −12 dBm | −7.57 dBm | ff_hot | model |
-| model_gain | at most 0.5 dB | 0.055 dB | ss_hot | model |
+| s11_spread (stretch) | at most 1 dB | 2.31 dB, missed | tt | extracted core |
+| stability | μ at least 1 | 1.518 | ss_hot | extracted core |
+| nf_top | at most 4.5 dB | 2.66 dB | ss_hot | extracted core |
+| nf_top_stretch | at most 3 dB | 2.66 dB | ss_hot | extracted core |
+| iip3_top | at least −12 dBm | −4.47 dBm | ss_hot | model |
+| model_gain | at most 0.5 dB | 0.071 dB | ss_cold | model |
 | power | at most 14 mW | 12.14 mW | tt | extracted core |
 | startup | at least 5 mA | 5.87 mA | ss_cold | extracted core |
 | m1_headroom | at least 50 mV | 96.5 mV | ss_hot | extracted core |
-| function_typical | at most 1.5 dB | 0.28 dB | tt | extracted core |
-| function_corners | at most 1.5 dB | 0.53 dB | ff_cold | extracted core |
+| function_typical | at most 1.5 dB | 0.20 dB | tt | extracted core |
+| function_corners | at most 1.5 dB | 0.30 dB | ff_cold | extracted core |
+| fine_gain (project) | at most 1 dB | 0.57 dB | ss_hot sample 13 | extracted core |
+| fine_order (project) | at least 0 dB | 1.21 dB | ss_hot sample 13 | extracted core |
 | bias_loop_pm (project) | at least 60° | 83.8° | ff_cold | extracted core |
 | standby_typical (project) | at most 1 µA | 0.045 µA | tt | extracted core |
 | standby (project) | at most 20 µA | 3.64 µA | ff_hot | extracted core |
-| wake (project) | at most 2 µs | 0.53 µs | ss_hot | extracted core |
+| wake (project) | at most 2 µs | 0.52 µs | ss_hot | extracted core |
 
-The drawn cells are also judged alone in `signoff run signoff/core.toml`: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.69% at worst (ff_hot sample 13), both over 20 samples at every corner.
+The drawn cells are also judged alone in `signoff run signoff/core.toml`: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.69% at worst (ff_hot sample 13), both over 20 samples, supply_impedance 7.27 Ω (ss_hot) and buffer_loss 1.89 dB (ff_hot).
 
-The two stretch rows gate nothing. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md), because in code 3 no unit dumps, so the cascode node, and through M1's Cgd the input, differs from the other codes by a few ohms of reactance, which is several dB where S11 is −20 to −28 dB.
+The two stretch rows gate nothing. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md): in code 3 no unit dumps, so the input differs from the other codes by a few ohms of reactance, several dB where S11 is deep.
 
-Over every run and sample of that sign-off, M1 stays within 5.56 to 6.41 mA and the follower within 2.94 to 3.12 mA, and every device of the bias loops keeps at least 70 mV above its own Vdsat (doc/notes/bias-loops.md). runs/ holds the long records: runs/crossings.md (every bench that judges a row at the five crossings, with the rows' samples), runs/iip3-sweep.md and runs/extraction.md. The design notes in doc/notes/ give each design failure with its cause and fix.
+Over every run and sample of that sign-off, M1 stays within 5.56 to 6.41 mA and the follower within 2.92 to 3.12 mA, and every device of the bias loops keeps at least 70 mV above its own Vdsat (doc/notes/bias-loops.md). The top gain was brought down to about 19 dB for linearity (doc/notes/linearity.md). runs/ holds the long records, each with its command and commit, and doc/notes/ gives each design failure with its cause and fix.
 
 ## Setup and test
 
-You need ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit, and `signoff`, the project's sign-off command. PDK_ROOT must be exported as the folder that holds ihp-sg13g2, because nothing in the project assumes a location for the kit. Without it make stops before any target that uses the kit (only `make test` and `make clean` run), and so does the CI script. Install the Python packages, then run the whole check:
+You need ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 kit, and `signoff`, the project's sign-off command. Export PDK_ROOT as the folder that holds ihp-sg13g2; without it make runs only `make test` and `make clean`, and the CI script stops. Install the Python packages, then run the whole check:
 
 ```
 export PDK_ROOT=/path/to/pdk
@@ -57,23 +59,24 @@ python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout
 make check
 ```
 
-The klayout module is used by the layout scripts, which run it under $PYTHON_EXE when that is set and under python3 otherwise. matplotlib is needed only for the datasheet plots (`make datasheet`), so the CI script, which does not build the datasheet, leaves it out.
+The layout scripts run the klayout module under $PYTHON_EXE when that is set. matplotlib serves only the datasheet plots (`make datasheet`), so CI leaves it out.
 
-`make check` netlists the leaves with xschem, draws and extracts the core, runs the unit tests of the measurement package, prints signoff/pending, and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`make check` netlists the leaves, draws and extracts the core, runs the unit tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last line of signoff decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make sim CODE=3 CORNER=tt` | gain, S11 and noise figure across the band at one code and corner |
 | `make signoff-local` | the whole `signoff run signoff/kaolna.toml`, then every row with its status and source |
-| `make layout lvs pex` | draws the core with Magic, runs DRC, LVS and each core cell's own bench on its extracted netlist (signoff/core.toml), and writes the extracted netlists that every bench of signoff/kaolna.toml simulates |
+| `make layout lvs pex` | draws the core with Magic, runs DRC, LVS and each drawn cell's own bench (signoff/core.toml), and writes the extracted netlists that the benches simulate |
 | `make model datasheet` | fits the behavioural model at every corner, then rebuilds doc/datasheet.md and its plots (matplotlib) from whole runs of the current commit |
 | `make iip3-sweep` | sweeps the model at every corner and code, recorded in runs/iip3-sweep.md |
-| `make crossings` | runs every bench that judges a row at the five crossings that the corners leave out, with the rows' samples, recorded in runs/crossings.md |
+| `make crossings` | every bench that judges a row at the five crossings that the corners leave out, with the rows' samples, recorded in runs/crossings.md |
+| `make tx-band` | the top code with a transmitter tone at 1950 MHz at every corner, recorded in runs/tx-band.md |
 | `make extraction` | NF before and after extraction and the on-chip supply impedance, recorded in runs/extraction.md |
 
 ## Behavioural model
 
-The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations. It models all eight pin patterns, from 1800 to 2600 MHz and at input levels where the transistors' IM3 rises 3 dB per dB (up to −35 dBm per tone at the top code, −30 dBm below), and holds rfout at vss in standby. Above about −20 dBm its cubic runs away where the transistors compress, so it is no compression model. `make model` fits it to the transistors at every corner and writes a parameter card a corner into build/model/; doc/datasheet.md describes its form. You instantiate it in ngspice as follows:
+The Verilog-A module `kaolna_lna_model` (model/kaolna_lna.va) stands in for the macro in system simulations and models all eight pin patterns, from 1800 to 2600 MHz and at input levels where the transistors' IM3 rises 3 dB per dB (up to −35 dBm per tone at the top code, −30 dBm below), and holds rfout at vss in standby. Above about −20 dBm its cubic runs away where the transistors compress, so it is no compression model. `make model` fits a card a corner into build/model/, and doc/datasheet.md describes its form. You instantiate it as follows:
 
 ```
 .include build/model/kaolna_lna_tt.spice
@@ -100,4 +103,4 @@ pre_osdi build/model/kaolna_lna.osdi
 
 ## Logic
 
-The IP has no synthesised logic. The gain pins and en are static and drive the circuit directly, with no decoding and no state, so a logic testbench, a reset test in Icarus and an OpenROAD flow would have nothing to judge. The drivers in lna_drv are transistor circuits because their work is analog: the order of the two edges of a leg and the line capacitors that hold the cascode gates at AC ground.
+The IP has no synthesised logic. The gain pins and en are static and drive the circuit directly, with no decoding and no state, so a logic testbench, a reset test in Icarus and an OpenROAD flow would have nothing to judge.

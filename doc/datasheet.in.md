@@ -4,7 +4,7 @@
 
 kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. At its top gain it gives <!-- gain_tt --> dB or more of voltage gain into a mixer input at tt, and <!-- gain_least --> dB or more at every corner. Three static pins set eight gains, of which the four thermometer codes are 6 dB apart. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every pattern and the input match holds. The amplifier draws <!-- power_tt --> mW from 1.2 V at tt, the 100 µA bias current included, and a pin puts it in standby.
 
-The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn core is lna_input, lna_steer and lna_bias. The coils (Lg 9.9 nH, Ls 0.57 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
+The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn cells are lna_input, lna_steer, lna_bias, lna_load and lna_buf; lna_drv is still a schematic. The coils (Lg 9.9 nH, Ls 0.57 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
 
 ## Pins
 
@@ -123,6 +123,7 @@ It is judged by two rows of the performance table: iip3_top from its own two-ton
 | lna_steer | 59.4 × 26.0 µm |
 | lna_bias | 213.6 × 140.4 µm |
 | lna_load | 289.8 × 152.4 µm |
+| lna_buf | 37.2 × 31.9 µm |
 
 ![lna_input](lna_input.png)
 
@@ -131,3 +132,5 @@ It is judged by two rows of the performance table: iip3_top from its own two-ton
 ![lna_bias](lna_bias.png)
 
 ![lna_load](lna_load.png)
+
+![lna_buf](lna_buf.png)
