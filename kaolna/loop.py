@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kaolna import opcheck
-from kaolna.model import OP_VECTORS, run_deck
+from kaolna import model, opcheck
+from kaolna.model import run_deck
 from kaolna.report import emit_table
 from kaolna.wrdata import read_wrdata
 
@@ -149,40 +149,13 @@ def break_loop(text, net, cell=CELL):
 
 def deck(loop, header, cells):
     """Deck of the whole macro at code 3 with one loop broken: op and its records, then the loop gain."""
-    return f"""\
-* kaolna loop bench, {loop} loop at code {CODE}
-.include {header}
-.include {cells}
-.include {ROOT}/spice/coil.spice
-.include {ROOT}/spice/kaolna_lna.spice
-.include {ROOT}/bench/fixture.spice
-.include {ROOT}/bench/supplies.spice
-Vsrc src 0 dc 0
-Rsrc src rfin 50
-Vgc0 pin0 0 {{vdd}}
-Vgc1 pin1 0 {{vdd}}
-Vgc2 pin2 0 {{vdd}}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-
-op
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-wrdata op_c{CODE}.txt {OP_VECTORS}
-bias_record
-
-ac dec 50 1k 3G
-let loop_gain = -v(xdut.{loop})/v(xdut.xbias.{loop}_break)
-wrdata loop_{loop}.txt loop_gain
-.endc
-.end
-"""
+    sources = "Vsrc src 0 dc 0\nRsrc src rfin 50\nVgc0 pin0 0 {vdd}\nVgc1 pin1 0 {vdd}\nVgc2 pin2 0 {vdd}\n"
+    body = model.op_record(f"op_c{CODE}.txt") + [
+        "",
+        "ac dec 50 1k 3G",
+        f"let loop_gain = -v(xdut.{loop})/v(xdut.xbias.{loop}_break)",
+        f"wrdata loop_{loop}.txt loop_gain"]
+    return model.macro_deck(f"loop bench, {loop} loop at code {CODE}", header, cells, sources, body)
 
 
 def read_loop_gain(path):

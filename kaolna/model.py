@@ -115,16 +115,17 @@ def op_record(name):
             "bias_record"]
 
 
-def _transistor_deck(title, header, netlist, body):
+def macro_deck(title, header, netlist, sources, body):
+    """Deck of the whole macro in the bench fixture: the given sources, then the control lines of body."""
     return f"""\
-* kaolna model bench, {title}
+* kaolna {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/coil.spice
 .include {ROOT}/spice/kaolna_lna.spice
 .include {ROOT}/bench/fixture.spice
 .include {ROOT}/bench/supplies.spice
-{_tones()}{_pins()}
+{sources}
 .control
 set num_threads=1
 set wr_singlescale
@@ -135,6 +136,10 @@ option numdgt=9
 .endc
 .end
 """
+
+
+def _transistor_deck(title, header, netlist, body):
+    return macro_deck(f"model bench, {title}", header, netlist, _tones() + _pins(), body)
 
 
 def ac_outputs(units):

@@ -190,15 +190,7 @@ def next_blocker_level(points, start=BLOCKER_START, coarse=BLOCKER_COARSE, fine=
 
 
 def _deck(header, netlist, body):
-    return f"""\
-* kaolna transmit-band bench
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/coil.spice
-.include {ROOT}/spice/kaolna_lna.spice
-.include {ROOT}/bench/fixture.spice
-.include {ROOT}/bench/supplies.spice
-
+    sources = f"""\
 * transmitter, second tone and receive signal in series with the 50 ohm source, each in peak volts EMF
 .param amp_tx=0 amp_other=0 amp_rx=0
 Vtx src mid1 dc 0 ac 1 sin(0 {{amp_tx}} {TX:g})
@@ -210,17 +202,8 @@ Rsrc src rfin 50
 Vgc0 pin0 0 {{vdd}}
 Vgc1 pin1 0 {{vdd}}
 Vgc2 pin2 0 {{vdd}}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-
-{chr(10).join(body)}
-.endc
-.end
 """
+    return model.macro_deck("transmit-band bench", header, netlist, sources, body)
 
 
 def _op_body():
