@@ -64,4 +64,4 @@ The loop bench (kaolna/loop.py) breaks each loop at its gates behind a unity buf
 
 Without Cff2 the vbn loop had 45 to 47° (schematic, tt and ff_cold), as in the tracking release, and with Cff2's nb plate on vss it has 27 to 28°, which is the slip the loop_cap_slip fault plants.
 
-A −50 mV, 1 ns step of the vdd pad at code 3 (bench/supply_step.sp) moves vg and vbn by 2 to 4 mV net. The step couples a first excursion of up to 9.4 mV into vg and 13.2 mV into vbn through the PMOS gates and Cff2, and each line then crosses its final value twice before it settles, with an overshoot beyond the final value of 19 to 46% of the small net change. M1's current moves by 3.1% at most and is within 1% of its final value 47 to 75 ns after the step, the follower's 23 to 33 ns after it. Tying Cvcg to vss instead of vdd left vcg behind the step and gave 32 to 88% overshoot on the schematic. The tracking release gave 15 to 22% overshoot with one crossing by the same measure, with smaller first excursions (6.0 to 7.5 mV), because it had neither Cff2 nor a drop referred to vdd.
+A −50 mV, 1 ns step of the vdd pad at code 3 (bench/supply_step.sp) moves vg and vbn by 2 to 4 mV net. The step couples a first excursion of up to 9.4 mV into vg and 13.2 mV into vbn through the PMOS gates and Cff2, and each line then crosses its final value twice before it settles, with an overshoot beyond the final value of 15 to 46% of the small net change. M1's current moves by 3.2% at most and is within 1% of its final value 47 to 75 ns after the step, the follower's 23 to 33 ns after it. Tying Cvcg to vss instead of vdd left vcg behind the step and gave 32 to 88% overshoot on the schematic. The tracking release gave 15 to 22% overshoot with one crossing by the same measure, with smaller first excursions (6.0 to 7.5 mV), because it had neither Cff2 nor a drop referred to vdd.
