@@ -1,6 +1,6 @@
 # kaolna
 
-kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.3, 3.8 and 7.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins, and the other four pin patterns give the gains between them. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.3, 3.8 and 7.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
 
 ```
  vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
