@@ -3,6 +3,7 @@
 import numpy as np
 
 from kaolna import opcheck
+from kaolna.post_standby import window_mean
 from kaolna.report import emit_table
 from kaolna.wrdata import read_wrdata
 
@@ -13,18 +14,11 @@ AFTER = (1.8e-6, 2.0e-6)
 SETTLED = 0.01
 
 
-def window_mean(time, values, span):
-    inside = (time >= span[0]) & (time <= span[1])
-    if inside.sum() < 3:
-        raise ValueError(f"fewer than three samples from {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns")
-    return float(values[inside].mean())
-
-
 def response(time, values):
     """Net change, largest excursion from the final value, overshoot beyond it as a fraction of the
     change, and the number of times the response crosses its final value after the step."""
-    initial = window_mean(time, values, BEFORE)
-    final = window_mean(time, values, AFTER)
+    initial = window_mean(time, values, *BEFORE)
+    final = window_mean(time, values, *AFTER)
     change = final - initial
     if change == 0:
         raise ValueError("no net change, so no overshoot can be given")
@@ -37,7 +31,7 @@ def response(time, values):
 
 def settling(time, values, tolerance=SETTLED):
     """Time after the step until the last sample outside the tolerance of the final value."""
-    final = window_mean(time, values, AFTER)
+    final = window_mean(time, values, *AFTER)
     outside = np.flatnonzero((time >= STEP) & (np.abs(values / final - 1) > tolerance))
     return float(time[outside[-1]] - STEP) if outside.size else 0.0
 
@@ -61,8 +55,8 @@ def main():
         change, peak, over, crossings = response(time, wave[node])
         rows += [(f"{name}_step_mv", change * 1e3), (f"{name}_peak_mv", peak * 1e3),
                  (f"{name}_overshoot_pct", over * 100), (f"{name}_crossings", crossings)]
-    m1_initial = window_mean(time, i_m1, BEFORE)
-    print(f"M1 {m1_initial * 1e3:.3f} to {window_mean(time, i_m1, AFTER) * 1e3:.3f} mA", flush=True)
+    m1_initial = window_mean(time, i_m1, *BEFORE)
+    print(f"M1 {m1_initial * 1e3:.3f} to {window_mean(time, i_m1, *AFTER) * 1e3:.3f} mA", flush=True)
     rows += [("m1_peak_pct", float(np.abs(i_m1[time >= STEP] / m1_initial - 1).max()) * 100),
              ("m1_settle_ns", settling(time, i_m1) * 1e9),
              ("follower_settle_ns", settling(time, wave["i_follower"]) * 1e9)]

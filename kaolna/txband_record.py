@@ -10,20 +10,13 @@ import time
 from pathlib import Path
 
 from kaolna import txband
+from kaolna.sweep_record import commit
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 OUT = Path("build/signoff/tx-band")
 RECORD = Path("runs/tx-band.md")
 COMMAND = ["signoff", "sim", "bench/txband.toml", "txband", "--corner", ",".join(CORNERS), "-j", "5",
            "--out", str(OUT)]
-
-
-def describe():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise RuntimeError("git cannot name the commit of this run")
-    subject = subprocess.run(["git", "log", "-1", "--format=%s"], capture_output=True, text=True).stdout.strip()
-    return f'{result.stdout.strip()} ("{subject}")'
 
 
 def _number(value, name):
@@ -203,7 +196,7 @@ def drawn_cells(config="signoff/kaolna.toml"):
 
 
 def main():
-    run_on = describe()
+    run_on = commit()
 
     # Run every corner from an empty folder
     shutil.rmtree(OUT, ignore_errors=True)
