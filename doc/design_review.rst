@@ -315,7 +315,7 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R48
      - The top gain of 21.6 to 23.7 dB costs about 3.5 dB of IIP3 that the specification does not need.
      - linearity against transmitter leakage
-     - The tank damped by a 0.8 µm Rp: the top gain is 18.3 dB at its worst corner and band edge, and the IIP3 at code 3 −4.4 dBm or better on the transistors, 0.4 dB short of the −4 dBm target at ss_hot (doc/notes/linearity.md).
+     - The tank damped by a 0.8 µm Rp: in CI on commit 97903ea the top gain is 18.21 dB at its worst corner and band edge (ff_hot) and iip3_top −4.47 dBm at ss_hot, 0.47 dB short of the −4 dBm target there and 0.16 dB at ss_cold (doc/notes/linearity.md).
      - iip3_top; bench/twotone.sp; runs/tx-band.md.
    * - R49
      - The two-tone bench drives code 3 past its cubic region and puts one IM3 product outside the band.

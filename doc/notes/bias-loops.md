@@ -28,7 +28,7 @@ Cause: the ΔVGS of two PMOS devices is close to proportional to absolute temper
 
 Every bench now writes the drain-source and saturation voltage of each bias-loop device after its operating point, and the operating-point check refuses any of them under 50 mV (kaolna/opcheck.py, LOOP_DEVICES). The self-cascode reference (Mref, Mrc2, Mnp) sits at the edge of saturation by design and is not judged, and neither are the standby switches.
 
-Gain bench with 20 samples at each corner, lna_bias from its joined extracted netlist, the other leaves from their schematics (`signoff sim signoff/kaolna.toml gain`, trial runs on the working tree):
+Every run and sample of the whole `signoff run signoff/kaolna.toml` in CI on commit 97903ea, with lna_input, lna_steer, lna_bias, lna_load and lna_buf extracted and lna_drv schematic (`python3 -m kaolna.opsummary` on its run folder):
 
 | Corner | M1 over the samples | Least margin |
 |---|---|---|
@@ -38,30 +38,30 @@ Gain bench with 20 samples at each corner, lna_bias from its joined extracted ne
 | ff_cold | 5.70 to 6.29 mA | Mpbn 116 mV |
 | ff_hot | 5.92 to 6.41 mA | Mbs 70 mV |
 
-The same at the five crossings of bench/crossings.toml:
+The same at the five crossings, from runs/crossings.md (`make crossings` on commit 97903ea):
 
 | Crossing | M1 over the samples | Least margin |
 |---|---|---|
 | ff, 1.08 V, 105 °C | 5.91 to 6.40 mA | Mrc 56 mV |
 | ss, 1.08 V, −40 °C, bcs | 5.48 to 6.04 mA | Mprep 74 mV |
 | ff, 1.32 V, −40 °C, wcs | 5.77 to 6.38 mA | Mrc 119 mV |
-| tt, wcs | 5.78 to 6.32 mA | Mprep 120 mV |
+| tt, wcs | 5.78 to 6.32 mA | Mprep 119 mV |
 | tt, bcs | 5.71 to 6.25 mA | Mprep 78 mV |
 
 bias_mirror (the core bench of lna_bias alone, extracted, 20 samples) reaches 8.69% at ff_hot and 9.65% at ss, 1.08 V, −40 °C with bcs passives, against its 10% limit, and every loop device of that bench keeps 70 mV or more at the five corners.
 
 ## Stability
 
-The loop bench (kaolna/loop.py) breaks each loop at its gates behind a unity buffer in the whole macro at code 3. Phase margin and crossover with lna_bias extracted:
+The loop bench (kaolna/loop.py) breaks each loop at its gates behind a unity buffer in the whole macro at code 3. Phase margin and crossover from the CI run on commit 97903ea:
 
 | Corner | vg loop | vbn loop |
 |---|---|---|
-| tt | 86.7° at 14.9 MHz | 89.2° at 39.2 MHz |
-| ss_hot | 88.5° at 11.5 MHz | 90.3° at 31.9 MHz |
-| ss_cold | 87.1° at 14.9 MHz | 90.4° at 45.6 MHz |
-| ff_cold | 83.8° at 17.7 MHz | 87.9° at 45.8 MHz |
-| ff_hot | 85.3° at 13.7 MHz | 88.2° at 31.8 MHz |
+| tt | 86.7° at 14.9 MHz | 89.3° at 39.9 MHz |
+| ss_hot | 88.5° at 11.5 MHz | 90.3° at 32.4 MHz |
+| ss_cold | 87.1° at 14.9 MHz | 90.5° at 46.3 MHz |
+| ff_cold | 83.8° at 17.7 MHz | 88.0° at 46.7 MHz |
+| ff_hot | 85.3° at 13.7 MHz | 88.3° at 32.3 MHz |
 
 Without Cff2 the vbn loop had 45 to 47° (schematic, tt and ff_cold), as in the tracking release, and with Cff2's nb plate on vss it has 27 to 28°, which is the slip the loop_cap_slip fault plants.
 
-A −50 mV, 1 ns step of the vdd pad at code 3 (bench/supply_step.sp) moves vg and vbn by 2 to 4 mV net. The step couples a first excursion of up to 9.4 mV into vg and 13.2 mV into vbn through the PMOS gates and Cff2, and each line then crosses its final value twice before it settles, with an overshoot beyond the final value of 15 to 46% of the small net change. M1's current moves by 3.2% at most and is within 1% of its final value 47 to 75 ns after the step, the follower's 23 to 33 ns after it. Tying Cvcg to vss instead of vdd left vcg behind the step and gave 32 to 88% overshoot on the schematic. The tracking release gave 15 to 22% overshoot with one crossing by the same measure, with smaller first excursions (6.0 to 7.5 mV), because it had neither Cff2 nor a drop referred to vdd.
+A −50 mV, 1 ns step of the vdd pad at code 3 (bench/supply_step.sp, run with `signoff sim signoff/kaolna.toml supply_step` at the five corners on commit e937b6f) moves vg and vbn by 2 to 4 mV net. The step couples a first excursion of up to 9.4 mV into vg and 13.1 mV into vbn through the PMOS gates and Cff2, and each line then crosses its final value twice before it settles, with an overshoot beyond the final value of 15 to 46% of the small net change. M1's current moves by 3.1% at most and is within 1% of its final value 48 to 75 ns after the step, the follower's 24 to 33 ns after it. Tying Cvcg to vss instead of vdd left vcg behind the step and gave 32 to 88% overshoot in a trial on the schematic leaves. The tracking release (commit 2ddd238, the same bench in a trial copy) gave 15 to 22% overshoot with one crossing by the same measure, with smaller first excursions (6.0 to 7.5 mV), because it had neither Cff2 nor a drop referred to vdd.
