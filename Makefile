@@ -5,7 +5,7 @@ CODE ?= 3
 CORNER ?= tt
 CELLS := lna_input lna_steer lna_drv lna_load lna_bias lna_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := lna_input lna_steer lna_bias lna_load lna_buf
+DRAWN := lna_input lna_steer lna_bias lna_load lna_buf lna_drv
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 # Stop early without the kit, except for targets that do not use it
 ifeq ($(strip $(PDK_ROOT)),)

@@ -180,8 +180,8 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
    * - X4
      - No circuit slip that keeps the operating point moved the model rows: the model is refitted to whatever circuit it is given, and iip3_top has 8 dB of margin at the worst corner.
      - no planted fault for the model
-     - The planted fault enters the rfout wire load as 700 fF instead of 20 fF (2 pF until the noise-figure redesign raised the gain), a slip that leaves every bias alone.
-     - tests/faults/rfout_load_700f.patch in signoff/kaolna.toml, failing iip3_top; doc/notes/model-fault.md lists the slips tried.
+     - The planted fault was an rfout wire load entered as 700 fF or 2 pF instead of 20 fF until the routes were to be drawn. It is now a slip in the model's source, the tank driven from rfin instead of the voltage across the model's input capacitor, which the whole core leaves in place.
+     - tests/faults/model_tank_drive.patch in signoff/kaolna.toml, failing model_gain; doc/notes/model-fault.md lists the slips tried.
 
 Review of the first release
 ---------------------------
@@ -225,7 +225,7 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R30
      - The logic fault was not listed as not applicable, and the rfout fault was called a unit slip.
      - a fault list that says more than it does
-     - signoff/kaolna.toml says beside its faults that no logic fault is planted because the IP has no logic; the rfout fault is described as an estimated wire load entered as 2 pF instead of 20 fF. A model-moving slip that survives the whole-core extraction is still to come.
+     - signoff/kaolna.toml says beside its faults that no logic fault is planted because the IP has no logic; the model-moving fault is described as the slip in the model's source that it is (the tank driven from rfin), which survives the whole-core extraction because the model bench compiles model/kaolna_lna.va itself.
      - The faults check; doc/notes/model-fault.md; the rest listed in signoff/pending.
    * - R31
      - make crossings ran five benches without samples.

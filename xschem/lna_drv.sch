@@ -39,7 +39,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 60 -30 0 1 {name=l_Cq1_p sig_type=std_logic lab=vq}
 C {devices/lab_pin.sym} 60 30 0 1 {name=l_Cq1_m sig_type=std_logic lab=vss}
-T {Ten times the largest line cap} 100 -60 0 0 0.2 0.2 {}
+T {Over eight times a line cap} 100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=Cq2
 model=cap_cmim
 w=70u
@@ -290,25 +290,44 @@ C {devices/lab_pin.sym} 2680 170 0 1 {name=l_Mdf0_d sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 2640 200 0 0 {name=l_Mdf0_g sig_type=std_logic lab=gl0}
 C {devices/lab_pin.sym} 2680 230 0 1 {name=l_Mdf0_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 200 0 1 {name=l_Mdf0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2920 200 0 0 {name=Cl0
+C {sg13g2_pr/cap_cmim.sym} 2920 200 0 0 {name=Cl0a
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 170 0 1 {name=l_Cl0_p sig_type=std_logic lab=gl0}
-C {devices/lab_pin.sym} 2920 230 0 1 {name=l_Cl0_m sig_type=std_logic lab=vss}
-T {8.4 pF: 9 ohm at 2.14 GHz} 2960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3180 200 0 0 {name=Cd0
+C {devices/lab_pin.sym} 2920 170 0 1 {name=l_Cl0a_p sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l_Cl0a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3440 200 0 0 {name=Cl0b
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3180 170 0 1 {name=l_Cd0_p sig_type=std_logic lab=gd0}
-C {devices/lab_pin.sym} 3180 230 0 1 {name=l_Cd0_m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3440 170 0 1 {name=l_Cl0b_p sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 3440 230 0 1 {name=l_Cl0b_m sig_type=std_logic lab=vss}
+T {Two halves, 10.3 pF: 7.2 ohm at 2.14 GHz,
+since one MIM may not exceed 5625 um2 (MIM.g)} 2960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3180 200 0 0 {name=Cd0a
+model=cap_cmim
+w=75u
+l=45.2u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3180 170 0 1 {name=l_Cd0a_p sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 3180 230 0 1 {name=l_Cd0a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 200 0 0 {name=Cd0b
+model=cap_cmim
+w=75u
+l=45.2u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 170 0 1 {name=l_Cd0b_p sig_type=std_logic lab=gd0}
+C {devices/lab_pin.sym} 3700 230 0 1 {name=l_Cd0b_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=Mxn1
 l=0.13u
 w=1u
@@ -453,24 +472,42 @@ C {devices/lab_pin.sym} 2680 370 0 1 {name=l_Mdf1_d sig_type=std_logic lab=nd1}
 C {devices/lab_pin.sym} 2640 400 0 0 {name=l_Mdf1_g sig_type=std_logic lab=gl1}
 C {devices/lab_pin.sym} 2680 430 0 1 {name=l_Mdf1_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 400 0 1 {name=l_Mdf1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2920 400 0 0 {name=Cl1
+C {sg13g2_pr/cap_cmim.sym} 2920 400 0 0 {name=Cl1a
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 370 0 1 {name=l_Cl1_p sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 2920 430 0 1 {name=l_Cl1_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3180 400 0 0 {name=Cd1
+C {devices/lab_pin.sym} 2920 370 0 1 {name=l_Cl1a_p sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 2920 430 0 1 {name=l_Cl1a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3440 400 0 0 {name=Cl1b
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3180 370 0 1 {name=l_Cd1_p sig_type=std_logic lab=gd1}
-C {devices/lab_pin.sym} 3180 430 0 1 {name=l_Cd1_m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3440 370 0 1 {name=l_Cl1b_p sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 3440 430 0 1 {name=l_Cl1b_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3180 400 0 0 {name=Cd1a
+model=cap_cmim
+w=75u
+l=45.2u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3180 370 0 1 {name=l_Cd1a_p sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 3180 430 0 1 {name=l_Cd1a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 400 0 0 {name=Cd1b
+model=cap_cmim
+w=75u
+l=45.2u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 370 0 1 {name=l_Cd1b_p sig_type=std_logic lab=gd1}
+C {devices/lab_pin.sym} 3700 430 0 1 {name=l_Cd1b_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=Mxn2
 l=0.13u
 w=1u
@@ -615,114 +652,39 @@ C {devices/lab_pin.sym} 2680 570 0 1 {name=l_Mdf2_d sig_type=std_logic lab=nd2}
 C {devices/lab_pin.sym} 2640 600 0 0 {name=l_Mdf2_g sig_type=std_logic lab=gl2}
 C {devices/lab_pin.sym} 2680 630 0 1 {name=l_Mdf2_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 600 0 1 {name=l_Mdf2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2920 600 0 0 {name=Cl2
+C {sg13g2_pr/cap_cmim.sym} 2920 600 0 0 {name=Cl2a
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 570 0 1 {name=l_Cl2_p sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 2920 630 0 1 {name=l_Cl2_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3180 600 0 0 {name=Cd2
+C {devices/lab_pin.sym} 2920 570 0 1 {name=l_Cl2a_p sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 2920 630 0 1 {name=l_Cl2a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3440 600 0 0 {name=Cl2b
 model=cap_cmim
 w=75u
-l=75u
+l=45.2u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3180 570 0 1 {name=l_Cd2_p sig_type=std_logic lab=gd2}
-C {devices/lab_pin.sym} 3180 630 0 1 {name=l_Cd2_m sig_type=std_logic lab=vss}
-T {Estimated wire loads at 0.1 fF/um, until the cell is drawn} -600 660 0 0 0.3 0.3 {}
-C {devices/capa.sym} -200 800 0 0 {name=Cwgl0
+C {devices/lab_pin.sym} 3440 570 0 1 {name=l_Cl2b_p sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 3440 630 0 1 {name=l_Cl2b_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3180 600 0 0 {name=Cd2a
+model=cap_cmim
+w=75u
+l=45.2u
 m=1
-value=20f
+spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 770 0 1 {name=l_Cwgl0_p sig_type=std_logic lab=gl0}
-C {devices/lab_pin.sym} -200 830 0 1 {name=l_Cwgl0_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} -160 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 800 0 0 {name=Cwgd0
+C {devices/lab_pin.sym} 3180 570 0 1 {name=l_Cd2a_p sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 3180 630 0 1 {name=l_Cd2a_m sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3700 600 0 0 {name=Cd2b
+model=cap_cmim
+w=75u
+l=45.2u
 m=1
-value=20f
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 770 0 1 {name=l_Cwgd0_p sig_type=std_logic lab=gd0}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l_Cwgd0_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} 240 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 800 0 0 {name=Cwgl1
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l_Cwgl1_p sig_type=std_logic lab=gl1}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l_Cwgl1_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} 640 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 800 0 0 {name=Cwgd1
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 1000 770 0 1 {name=l_Cwgd1_p sig_type=std_logic lab=gd1}
-C {devices/lab_pin.sym} 1000 830 0 1 {name=l_Cwgd1_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} 1040 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 800 0 0 {name=Cwgl2
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l_Cwgl2_p sig_type=std_logic lab=gl2}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l_Cwgl2_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} 1440 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 800 0 0 {name=Cwgd2
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 1800 770 0 1 {name=l_Cwgd2_p sig_type=std_logic lab=gd2}
-C {devices/lab_pin.sym} 1800 830 0 1 {name=l_Cwgd2_m sig_type=std_logic lab=vss}
-T {gate line to the array, about 200 um of metal2} 1840 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 800 0 0 {name=Cwvq
-m=1
-value=30f
-}
-C {devices/lab_pin.sym} 2200 770 0 1 {name=l_Cwvq_p sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 2200 830 0 1 {name=l_Cwvq_m sig_type=std_logic lab=vss}
-T {quiet supply to the pull-ups and the array,
-about 300 um of metal3} 2240 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 800 0 0 {name=Cwx0
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 2600 770 0 1 {name=l_Cwx0_p sig_type=std_logic lab=x0}
-C {devices/lab_pin.sym} 2600 830 0 1 {name=l_Cwx0_m sig_type=std_logic lab=vss}
-T {inverter to its gates, about 30 um of metal1} 2640 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 800 0 0 {name=Cwx1
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 3000 770 0 1 {name=l_Cwx1_p sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 3000 830 0 1 {name=l_Cwx1_m sig_type=std_logic lab=vss}
-T {inverter to its gates, about 30 um of metal1} 3040 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 800 0 0 {name=Cwx2
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 3400 770 0 1 {name=l_Cwx2_p sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 3400 830 0 1 {name=l_Cwx2_m sig_type=std_logic lab=vss}
-T {inverter to its gates, about 30 um of metal1} 3440 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3800 800 0 0 {name=Cwt0
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 3800 770 0 1 {name=l_Cwt0_p sig_type=std_logic lab=t0}
-C {devices/lab_pin.sym} 3800 830 0 1 {name=l_Cwt0_m sig_type=std_logic lab=vss}
-T {pass gate to its gates, about 30 um of metal1} 3840 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4200 800 0 0 {name=Cwt1
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 4200 770 0 1 {name=l_Cwt1_p sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 4200 830 0 1 {name=l_Cwt1_m sig_type=std_logic lab=vss}
-T {pass gate to its gates, about 30 um of metal1} 4240 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 800 0 0 {name=Cwt2
-m=1
-value=3f
-}
-C {devices/lab_pin.sym} 4600 770 0 1 {name=l_Cwt2_p sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 4600 830 0 1 {name=l_Cwt2_m sig_type=std_logic lab=vss}
-T {pass gate to its gates, about 30 um of metal1} 4640 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3700 570 0 1 {name=l_Cd2b_p sig_type=std_logic lab=gd2}
+C {devices/lab_pin.sym} 3700 630 0 1 {name=l_Cd2b_m sig_type=std_logic lab=vss}

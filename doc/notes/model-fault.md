@@ -41,3 +41,14 @@ The planted fault is now the 700 fF slip (tests/faults/rfout_load_700f.patch), a
 ## After the top gain was re-centred
 
 With the tank damped for linearity (doc/notes/linearity.md) the 700 fF load left iip3_top at −8.2 to −10.5 dBm, inside its limit, so the planted fault went back to the 2 pF slip, which gives −14.0 to −16.6 dBm at the five corners with every IM3 slope within 3.00 to 3.11 (`signoff sim signoff/kaolna.toml model` in a trial copy of commit eb36f13). Slips tried on that circuit first, each in a trial copy: Cex's bottom plate on vss instead of src (−4.3 and −5.7 dBm at tt and ss_hot, model_gain 0.06 and 0.10 dB), the 4-unit leg's gate-line capacitor a tenth of its width (IIP3 within 0.4 dB of the design), the tank damping Rp ten times long or open (the two-tone reading refuses the levels, so the row would have no figure), and the decaps of lna_load 27 µm instead of 70 µm (the drawn cell then shorts out to vdd, so LVS stops the build). The rfout wire load is an estimate that goes once the core is drawn whole, so a model-moving slip that survives that extraction is still to come.
+
+## A slip that survives the whole core
+
+Two slips in the follower's drain switch Msw, carried into both xschem/lna_buf.sch and layout/lna_buf.tcl and rebuilt with make netlist layout pex, were tried first in trial copies of commit 54550b0 (`signoff sim signoff/kaolna.toml model --samples 0`):
+
+| Slip | Result |
+|---|---|
+| Msw with 4 fingers instead of 40 (20 µm) | operating point refused at ss_hot (follower 2.21 mA), no figure at tt (IM3 slope 2.52) |
+| Msw with 8 fingers instead of 40 (40 µm) | follower at 2.98 mA, but no figure at ss_hot (IM3 slope 3.30) |
+
+A slip in the circuit that moves the model rows far enough either shifts the operating point past its check or pushes the top code out of its cubic region, and the faults check counts a row without a figure as an error. The planted fault is therefore a slip in the model's own source, model/kaolna_lna.va, which every bench of the whole core still compiles and runs: the tank is driven from the voltage at rfin instead of the voltage across the model's series input capacitor (tests/faults/model_tank_drive.patch). It leaves the fit of the transistors alone and moves model_gain to 10.1 dB at ss_hot in the same trial copy, and it needs no rebuild, so the faults check reruns the model bench and nothing else. The locked rows take both model figures from the one model bench, so the bench cannot be split into an AC part that the fault alone would rerun.
