@@ -21,5 +21,5 @@ XRmix rfout 0 0 rppd w=0.5u l=3.5u m=1 b=0
 
 * op record of every bias-loop device, written by each bench after its op (kaolna/opcheck.py judges it)
 .control
-alias bias_record wrdata bias_op.txt @n.xdut.xbias.xmnc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmpd.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpd.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmprep.nsg13_lv_pmos[vds] @n.xdut.xbias.xmprep.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmpbn.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpbn.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmpr.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpr.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmnd.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnd.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmnr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnr.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmgs.nsg13_lv_nmos[vds] @n.xdut.xbias.xmgs.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmbs.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbs.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmd.nsg13_lv_pmos[vds] @n.xdut.xbias.xmd.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepa.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepa.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepb.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepb.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepc.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepd.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepd.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepe.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepe.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepf.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepf.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmrepg.nsg13_lv_nmos[vds] @n.xdut.xbias.xmrepg.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmreph.nsg13_lv_nmos[vds] @n.xdut.xbias.xmreph.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmcg1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmcg1.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmf1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmf1.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmf2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmf2.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmh1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmh1.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmh2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmh2.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmbf.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbf.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmbn.nsg13_lv_nmos[vds] @n.xdut.xbias.xmbn.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmcg2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmcg2.nsg13_lv_pmos[vdss]
+alias bias_record wrdata bias_op.txt @n.xdut.xcore.xbias.xmnc.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmnc.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmprep.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmprep.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmpbn.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmpbn.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmnd.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmnd.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmnr.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmnr.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmgs.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmgs.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmbs.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmbs.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmd.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmd.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepa.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepa.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepb.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepb.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepc.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepc.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepd.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepd.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepe.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepe.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepf.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepf.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmrepg.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmrepg.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmreph.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmreph.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmcg1.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmcg1.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmf1.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmf1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmf2.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmf2.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmh1.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmh1.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmh2.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmh2.nsg13_lv_pmos[vdss] @n.xdut.xcore.xbias.xmbf.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmbf.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmbn.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmbn.nsg13_lv_nmos[vdss] @n.xdut.xcore.xbias.xmcg2.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmcg2.nsg13_lv_pmos[vdss]
 .endc

@@ -31,12 +31,12 @@ foreach code 3 2 1 0
   alterparam code=$code
   reset
   op
-  let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-  let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-  let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-  let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-  let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat v(gc0) v(gc1) v(gc2)
+  let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+  let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+  let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+  let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+  let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat v(gc0) v(gc1) v(gc2)
   bias_record
   ac lin 7 2.11G 2.17G
   let gain_db = db(v(rfout)/v(rfin))
@@ -48,12 +48,12 @@ foreach units 3 5 6 7
   alterparam units=$units
   reset
   op
-  let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-  let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-  let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-  let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-  let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-  wrdata op_k{$units}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat v(gc0) v(gc1) v(gc2)
+  let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+  let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+  let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+  let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+  let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+  wrdata op_k{$units}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat v(gc0) v(gc1) v(gc2)
   bias_record
   ac lin 7 2.11G 2.17G
   let gain_db = db(v(rfout)/v(rfin))

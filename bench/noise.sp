@@ -22,12 +22,12 @@ set wr_vecnames
 option numdgt=9
 
 op
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-wrdata op.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+wrdata op.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
 bias_record
 wrdata pins.txt v(pin0) v(pin1) v(pin2)
 

@@ -13,7 +13,7 @@ Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Cblock p2 rfout {cblock}
 
 * 1 A into casc for its impedance; a negative real part there can oscillate with the bond wires
-Iprobe 0 xdut.casc dc 0 ac {probe}
+Iprobe 0 xdut.xcore.casc dc 0 ac {probe}
 
 * static code pins
 Vgc0 pin0 0 {gate0}
@@ -31,12 +31,12 @@ foreach code 3 2 1 0
   alterparam cblock=10n
   reset
   op
-  let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-  let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-  let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-  let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-  let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+  let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+  let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+  let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+  let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+  let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+  wrdata op_c{$code}.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
   bias_record
 
   * two ports, 0.1 to 10 GHz
@@ -53,7 +53,7 @@ foreach code 3 2 1 0
   alterparam probe=1
   reset
   ac dec 100 1G 40G
-  let z_casc_re = real(v(xdut.casc))
+  let z_casc_re = real(v(xdut.xcore.casc))
   wrdata casc_c{$code}.txt z_casc_re
   alterparam probe=0
 end

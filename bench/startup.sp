@@ -26,17 +26,17 @@ set wr_vecnames
 option numdgt=9
 
 op
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
 bias_record
 
 * from zero to 2 us after the end of the ramp
-save v(vdd) v(vdd_dump) v(pin2) v(xdut.src) v(xdut.casc) v(xdut.vq) v(xdut.vg) v(ibias)
+save v(vdd) v(vdd_dump) v(pin2) v(xdut.src) v(xdut.xcore.casc) v(xdut.xcore.vq) v(xdut.xcore.vg) v(ibias)
 tran 1n 3u 0 5n uic
-wrdata startup.txt v(vdd) v(vdd_dump) v(pin2) v(xdut.src) v(xdut.casc) v(xdut.vq) v(xdut.vg) v(ibias)
+wrdata startup.txt v(vdd) v(vdd_dump) v(pin2) v(xdut.src) v(xdut.xcore.casc) v(xdut.xcore.vq) v(xdut.xcore.vg) v(ibias)
 .endc
 .end

@@ -15,7 +15,7 @@ Iinject 0 vdd dc 0 ac {isupply}
 * A copy of the on-chip vdd, tied onto the quiet gate supply when tie is small.
 * The copy charges vq's own capacitors, so the vdd network is the same in both cases.
 Ecopy copy 0 vdd 0 1
-Rtie copy xdut.vq {tie}
+Rtie copy xdut.xcore.vq {tie}
 
 * top code
 Vgc0 pin0 0 {vdd}
@@ -29,12 +29,12 @@ set wr_vecnames
 option numdgt=9
 
 op
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+wrdata op_c3.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
 bias_record
 
 * gain with the cascode gates on the quiet supply
@@ -60,12 +60,12 @@ alterparam vsignal=1
 alterparam tie=1m
 reset
 op
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]
-let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]
-let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]
-wrdata op_tied.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
+let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]
+let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]
+let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]
+let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]
+wrdata op_tied.txt v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) i_follower m1_vds m1_vdsat rc_vds rc_vdsat
 bias_record
 ac lin 7 2.11G 2.17G
 let gain_db = db(v(rfout)/v(rfin))

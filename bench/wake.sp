@@ -32,9 +32,9 @@ set wr_vecnames
 option numdgt=9
 
 * from the standby op to 4 us after the edge
-save v(xdut.src) v(xdut.casc) v(ibias) v(vdd) v(pinen) @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
+save v(xdut.src) v(xdut.xcore.casc) v(ibias) v(vdd) v(pinen) @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
 tran 1n 4.5u 0 5n
-let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]
-wrdata wake.txt v(xdut.src) v(xdut.casc) v(ibias) v(vdd) v(pinen) i_follower
+let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
+wrdata wake.txt v(xdut.src) v(xdut.xcore.casc) v(ibias) v(vdd) v(pinen) i_follower
 .endc
 .end

@@ -13,13 +13,13 @@ from kaolna.report import emit_table
 from kaolna.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "lna_bias"
+CELL = "kaolna_core"
 CODE = 3
 
 # Each loop by the net it drives, with the devices whose gates break it, in the order of the figures
 LOOPS = {
-    "vg": ("XMrepa", "XMrepb", "XMrepc", "XMrepd", "XMrepe", "XMrepf", "XMrepg", "XMreph"),
-    "vbn": ("XMbn",),
+    "vg": tuple(f"Xbias.XMrep{unit}" for unit in "abcdefgh"),
+    "vbn": ("Xbias.XMbn",),
 }
 
 # A loop must start as negative feedback, T real and positive within this angle at the first frequency
@@ -153,7 +153,7 @@ def deck(loop, header, cells):
     body = model.op_record(f"op_c{CODE}.txt") + [
         "",
         "ac dec 50 1k 3G",
-        f"let loop_gain = -v(xdut.{loop})/v(xdut.xbias.{loop}_break)",
+        f"let loop_gain = -v(xdut.xcore.{loop})/v(xdut.xcore.{loop}_break)",
         f"wrdata loop_{loop}.txt loop_gain"]
     return model.macro_deck(f"loop bench, {loop} loop at code {CODE}", header, cells, sources, body)
 

@@ -34,7 +34,7 @@ LEVELS = {units: (-40.0, -35.0) if units >= 5 else (-35.0, -30.0) for units in P
 # Set to 1 by make model: the other four patterns get their own two-tone runs as well
 INTERPOLATION_CHECK = "KAOLNA_MODEL_INTERPOLATION"
 
-OP_VECTORS = ("v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.vq) v(ibias) v(xdut.casc) v(rfout) "
+OP_VECTORS = ("v(vdd) v(xdut.src) v(xdut.out) i(vsup) i(vdump) v(xdut.xcore.vq) v(ibias) v(xdut.xcore.casc) v(rfout) "
               "i_follower m1_vds m1_vdsat rc_vds rc_vdsat")
 
 
@@ -106,11 +106,11 @@ def _two_tone_runs(levels, prefix, tran=TRAN):
 def op_record(name):
     """Operating point and its record for opcheck; bias_record writes bias_op.txt beside it."""
     return ["op",
-            "let i_follower = @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids]",
-            "let m1_vds = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vds]",
-            "let m1_vdsat = @n.xdut.xinput.xm1a.nsg13_lv_nmos[vdss]",
-            "let rc_vds = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vds]",
-            "let rc_vdsat = @n.xdut.xbias.xmrc.nsg13_lv_nmos[vdss]",
+            "let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]",
+            "let m1_vds = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vds]",
+            "let m1_vdsat = @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos[vdss]",
+            "let rc_vds = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vds]",
+            "let rc_vdsat = @n.xdut.xcore.xbias.xmrc.nsg13_lv_nmos[vdss]",
             f"wrdata {name} {OP_VECTORS}",
             "bias_record"]
 

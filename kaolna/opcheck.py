@@ -45,12 +45,12 @@ def bias_point(path, macro=None):
     """Currents and voltages from an op record written by a bench.
 
     The record holds i_follower, the follower's own drain current, which every
-    bench takes as @n.xdut.xbuf.xmsf.nsg13_lv_nmos[ids], and the drain-source
+    bench takes as @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids], and the drain-source
     and saturation voltages of M1 (its instance XM1a) and of the replica
     cascode XMrc, as the simulator gives them.
     """
     vectors = read_wrdata(path)
-    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.vq)", "v(ibias)", "v(xdut.casc)", "v(rfout)",
+    needed = ["v(vdd)", "v(xdut.src)", "i(vsup)", "i(vdump)", "v(xdut.xcore.vq)", "v(ibias)", "v(xdut.xcore.casc)", "v(rfout)",
               "i_follower", "m1_vds", "m1_vdsat", "rc_vds", "rc_vdsat"]
     missing = [name for name in needed if name not in vectors]
     if missing:
@@ -67,9 +67,9 @@ def bias_point(path, macro=None):
         "i_supply": -value["i(vsup)"] - value["i(vdump)"],
         "i_follower": value["i_follower"],
         "vdd": value["v(vdd)"],
-        "vq": value["v(xdut.vq)"],
+        "vq": value["v(xdut.xcore.vq)"],
         "vibias": value["v(ibias)"],
-        "vcasc": value["v(xdut.casc)"],
+        "vcasc": value["v(xdut.xcore.casc)"],
         "vrfout": value["v(rfout)"],
         "m1_margin": value["m1_vds"] - value["m1_vdsat"],
         "replica_margin": value["rc_vds"] - value["rc_vdsat"],

@@ -16,7 +16,7 @@ MEASURE = RAMP + 2e-6
 FIRST = 1e-9
 ZERO = 1e-3
 REACHED = 0.01
-NODES = ["v(vdd)", "v(vdd_dump)", "v(pin2)", "v(xdut.src)", "v(xdut.casc)", "v(xdut.vq)", "v(xdut.vg)", "v(ibias)"]
+NODES = ["v(vdd)", "v(vdd_dump)", "v(pin2)", "v(xdut.src)", "v(xdut.xcore.casc)", "v(xdut.xcore.vq)", "v(xdut.xcore.vg)", "v(ibias)"]
 
 
 def value_at(time, values, when):
@@ -47,8 +47,8 @@ def startup_current(wave, vdd, r_ls):
 
     # M1's own source current, as in the operating-point check
     i_m1 = end["v(xdut.src)"] / r_ls
-    print(f"at {MEASURE * 1e6:.0f} us: M1 {i_m1 * 1e3:.3f} mA, casc {end['v(xdut.casc)']:.3f} V, "
-          f"vq {end['v(xdut.vq)']:.3f} V, vg {end['v(xdut.vg)']:.3f} V, ibias pin {end['v(ibias)']:.3f} V; "
+    print(f"at {MEASURE * 1e6:.0f} us: M1 {i_m1 * 1e3:.3f} mA, casc {end['v(xdut.xcore.casc)']:.3f} V, "
+          f"vq {end['v(xdut.xcore.vq)']:.3f} V, vg {end['v(xdut.xcore.vg)']:.3f} V, ibias pin {end['v(ibias)']:.3f} V; "
           f"ibias pin peaks at {wave['v(ibias)'].max():.3f} V", flush=True)
 
     # The ideal bench current could force the bias where a real source cannot

@@ -40,7 +40,7 @@ def main():
     folder = opcheck.run_dir()
     opcheck.require(folder / "op_c3.txt")
     wave = read_wrdata(folder / "step.txt")
-    missing = [name for name in ("time", "v(xdut.vg)", "v(xdut.vbn)", "v(xdut.src)", "i_follower") if name not in wave]
+    missing = [name for name in ("time", "v(xdut.xcore.vg)", "v(xdut.xcore.vbn)", "v(xdut.src)", "i_follower") if name not in wave]
     if missing:
         raise SystemExit(f"step record lacks {missing}")
     time = wave["time"]
@@ -51,7 +51,7 @@ def main():
     r_ls = opcheck.coil_losses()["Ls"]
     i_m1 = wave["v(xdut.src)"] / r_ls
     rows = []
-    for name, node in (("vg", "v(xdut.vg)"), ("vbn", "v(xdut.vbn)")):
+    for name, node in (("vg", "v(xdut.xcore.vg)"), ("vbn", "v(xdut.xcore.vbn)")):
         change, peak, over, crossings = response(time, wave[node])
         rows += [(f"{name}_step_mv", change * 1e3), (f"{name}_peak_mv", peak * 1e3),
                  (f"{name}_overshoot_pct", over * 100), (f"{name}_crossings", crossings)]

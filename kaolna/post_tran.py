@@ -40,7 +40,7 @@ def main():
     gains, settles = tran.hold_gains(time, wave["v(rfin)"], wave["v(rfout)"], FREQUENCY, HOLD, SCHEDULE,
                                      WINDOW_CYCLES, BAND_DB)
     step, error = tran.step_errors(SCHEDULE, gains)
-    lows = tran.lowest_per_change(time, wave["v(xdut.casc)"], HOLD, len(SCHEDULE))
+    lows = tran.lowest_per_change(time, wave["v(xdut.xcore.casc)"], HOLD, len(SCHEDULE))
     headroom, headroom_at = tran.least_headroom(time, wave["m1_vds"], wave["m1_vdsat"])
     print(f"M1: least Vds - Vdsat {headroom * 1e3:.1f} mV at {headroom_at * 1e9:.2f} ns", flush=True)
     for slot, code in enumerate(SCHEDULE):

@@ -21,7 +21,7 @@ CASC_BAND = 0.01
 STANDBY_M1 = 5e-6
 # Latest that en may cross vdd/2 after the edge starts
 EN_SLACK = 1e-9
-COLUMNS = ("time", "v(xdut.src)", "v(xdut.casc)", "v(ibias)", "v(vdd)", "v(pinen)", "i_follower")
+COLUMNS = ("time", "v(xdut.src)", "v(xdut.xcore.casc)", "v(ibias)", "v(vdd)", "v(pinen)", "i_follower")
 
 
 def read_record(path):
@@ -113,7 +113,7 @@ def measure(path, r_ls, vdd):
     """Wake-up time and settled values from the record, or ValueError."""
     record = read_record(path)
     time = record["time"]
-    result = wake_up(time, record["v(xdut.src)"] / r_ls, record["i_follower"], record["v(xdut.casc)"])
+    result = wake_up(time, record["v(xdut.src)"] / r_ls, record["i_follower"], record["v(xdut.xcore.casc)"])
 
     # Check that en ends high, and that it rises at the edge when it starts low
     pin = record["v(pinen)"]

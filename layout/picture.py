@@ -4,7 +4,7 @@ Writes doc/CELL.png, a small picture of each drawn cell, from build/layout/CELL.
 (run `make layout` first). The PNG files are generated and committed; each one
 names this script in a text chunk.
 
-Usage: python3 layout/picture.py [CELL ...]    (default: lna_input lna_steer lna_bias lna_load lna_buf)
+Usage: python3 layout/picture.py [CELL ...]    (default: lna_input lna_steer lna_bias lna_load lna_buf kaolna_core)
 """
 import os
 import struct
@@ -16,7 +16,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["lna_input", "lna_steer", "lna_bias", "lna_load", "lna_buf"]
+CELLS = ["lna_input", "lna_steer", "lna_bias", "lna_load", "lna_buf", "kaolna_core"]
 WIDTH_PX = 900
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech")

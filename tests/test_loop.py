@@ -9,7 +9,7 @@ import pytest
 from kaolna.loop import LOOPS, break_loop, figures, phase_margin, read_loop_gain
 
 CASES = Path(__file__).parent / "cases"
-CELLS = (CASES / "loop_cells.spice").read_text()
+CELLS = (CASES / "loop_core.spice").read_text()
 
 # The bench's own sweep, ac dec 50 1k 3G
 FREQ = np.logspace(3, math.log10(3e9), 324)
@@ -151,7 +151,7 @@ def test_missing_wrdata_fails(tmp_path):
 @pytest.mark.parametrize("loop", list(LOOPS))
 def test_break_moves_only_the_loop_gates(loop):
     text = break_loop(CELLS, loop)
-    before, after = instances(CELLS, "lna_bias"), instances(text, "lna_bias")
+    before, after = instances(CELLS, "kaolna_core"), instances(text, "kaolna_core")
     moved = {name.lower() for name in LOOPS[loop]}
     print(f"{loop} loop: moved {sorted(moved)}")
     for name, words in before.items():
@@ -160,22 +160,21 @@ def test_break_moves_only_the_loop_gates(loop):
         else:
             assert after[name] == words, f"{name} changed"
 
-    # Buffer and source in the cell, every other cell as it was
+    # Buffer and source in the core, and nothing else added
     assert after[f"eloop_{loop}"] == [f"Eloop_{loop}", f"{loop}_buffer", "0", loop, "0", "1"]
     assert after[f"vloop_{loop}"] == [f"Vloop_{loop}", f"{loop}_break", f"{loop}_buffer", "dc", "0", "ac", "1"]
-    for cell in ("lna_buf", "lna_input"):
-        assert instances(text, cell) == instances(CELLS, cell)
+    assert set(after) - set(before) == {f"eloop_{loop}", f"vloop_{loop}"}
 
 
 @pytest.mark.parametrize("slip", ["missing", "twice", "wrong gate", "not a transistor", "name taken"])
 def test_break_refuses_a_changed_cell(slip):
-    line = "XMrepc nr vg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1"
+    line = "Xbias.XMrepc xbias_nr vg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1"
     text = {
         "missing": CELLS.replace(line + "\n", ""),
         "twice": CELLS.replace(line, line + "\n" + line),
         "wrong gate": CELLS.replace(line, line.replace(" vg ", " vq ")),
-        "not a transistor": CELLS.replace(line, "XMrepc nr vg cap_cmim w=2u l=2u"),
-        "name taken": CELLS.replace("XMh2 vg h", "XMh2 vg_break h"),
+        "not a transistor": CELLS.replace(line, "Xbias.XMrepc xbias_nr vg cap_cmim w=2u l=2u"),
+        "name taken": CELLS.replace("Xbias.XMh2 vg xbias_h", "Xbias.XMh2 vg_break xbias_h"),
     }[slip]
     with pytest.raises(ValueError) as error:
         break_loop(text, "vg")
@@ -185,9 +184,9 @@ def test_break_refuses_a_changed_cell(slip):
 @pytest.mark.parametrize("slip", ["no cell", "two cells", "no ends"])
 def test_break_needs_one_whole_cell(slip):
     text = {
-        "no cell": CELLS.replace(".subckt lna_bias", ".subckt lna_other"),
-        "two cells": CELLS + CELLS[CELLS.index(".subckt lna_bias"):],
-        "no ends": CELLS.replace(".ends lna_bias", ""),
+        "no cell": CELLS.replace(".subckt kaolna_core", ".subckt lna_other"),
+        "two cells": CELLS + CELLS[CELLS.index(".subckt kaolna_core"):],
+        "no ends": CELLS.replace(".ends kaolna_core", ""),
     }[slip]
     with pytest.raises(ValueError) as error:
         break_loop(text, "vbn")

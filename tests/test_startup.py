@@ -18,9 +18,9 @@ def wave(i_m1=6.0e-3, stop=3e-6, first=1e-11, offset=0.0, ibias_end=0.7, reach=1
     for name in ("v(vdd)", "v(vdd_dump)", "v(pin2)"):
         record[name] = reach * VDD * ramp + offset
     record["v(xdut.src)"] = i_m1 * R_LS * late + offset
-    record["v(xdut.casc)"] = 0.32 * late
-    record["v(xdut.vq)"] = 1.1 * ramp
-    record["v(xdut.vg)"] = 0.7 * late
+    record["v(xdut.xcore.casc)"] = 0.32 * late
+    record["v(xdut.xcore.vq)"] = 1.1 * ramp
+    record["v(xdut.xcore.vg)"] = 0.7 * late
     record["v(ibias)"] = ibias_end * late
     return record
 

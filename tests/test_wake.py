@@ -33,7 +33,7 @@ def record(**change):
     return {
         "time": TIME,
         "v(xdut.src)": m1 * R_LS,
-        "v(xdut.casc)": casc,
+        "v(xdut.xcore.casc)": casc,
         "v(ibias)": 0.47 * np.ones_like(TIME),
         "v(vdd)": VDD * np.ones_like(TIME),
         "v(pinen)": np.where(TIME < EDGE, 0.0, VDD),

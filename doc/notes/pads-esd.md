@@ -1,0 +1,72 @@
+# Pads and ESD on rfg, src and out
+
+The three pins that leave the chip for the coils (rfg, src and out) each end in a bondpad with the kit's 2 kV ESD pair inside kaolna_core: diodevdd_2kv from the pad to vdd and diodevss_2kv from vss to the pad (sg13g2_esd.lib, included through `[spice] include` in signoff/kaolna.toml, since signoff's model header loads only the kit's corner libraries and the empty bondpad model). The diodes of out return to vdd. out sits at vdd through Ld, so its upper diode conducts on the positive peaks of the swing, and vdd is the supply that the tank's signal current already returns to.
+
+spice/kaolna_core.spice holds everything on the chip: the six leaves, the estimated route capacitors (`Cw*`), the pads and the ESD pairs. spice/kaolna_lna.spice is kaolna_core plus the three off-chip coils, and includes kaolna_core.spice by a path relative to itself, so every bench that includes the macro finds the core. A probe into the chip therefore names the core instance, as in `@n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]` and `v(xdut.xcore.casc)`. rfg, src and out are nodes of kaolna_lna, so `v(xdut.src)` and `v(xdut.out)` keep their names.
+
+## Pad capacitance
+
+The kit's bondpad model (sg13g2_bondpad.lib) is an empty placeholder, so each pad is a capacitor to vss (`Cpadrfg`, `Cpadsrc`, `Cpadout`) of 20 fF. The value is an estimate from Magic's extraction of the kit's bondpad generator with the per-area and perimeter capacitances of ihp-sg13g2.tech. A 60 µm octagon extracts as follows:
+
+| Metals of the pad (`depth`) | Capacitance to substrate |
+|---|---|
+| TopMetal2 only (1) | 15.8 fF |
+| TopMetal2 and a TopMetal1 ring (2) | 31.0 fF |
+| TopMetal2 down to Metal3 (5) | 65.8 fF |
+
+The pad is planned as a 60 µm octagon on TopMetal2 alone, which a wire bond or an RF probe needs (an opening of 55.8 µm) and which has the least capacitance, and the 20 fF include an estimated 4 fF for the strap from the pad down to the diodes. Once the pad cell is drawn and extracted, its own value replaces this estimate. The ESD pair adds about 55 fF at 0 V from the kit's model, and the route estimates stay as they were (30 fF at rfg and out, 20 fF at src).
+
+## Re-centred match
+
+The added capacitance at rfg lowers the real part of the input impedance and adds to its reactance, and the capacitance at out pulls the tank centre down. The coils alone restore the match, so Cex and Ct are unchanged:
+
+| Coil | Before | With pads and ESD |
+|---|---|---|
+| Lg | 9.9 nH | 8.8 nH |
+| Ls | 0.57 nH | 0.78 nH |
+| Ld | 3.7 nH | 3.45 nH |
+
+Ld centres the tank at 2140 MHz at tt again. Lg and Ls trade the noise figure at ss_hot against S11 at ff_cold, where the input reactance is lowest. A smaller Lg cuts the loss of Lg and the noise figure, and moves the input off its power match at the fast corners:
+
+| Lg | Ls | NF at ss_hot | S11 at ss_hot | S11 at ff_cold |
+|---|---|---|---|---|
+| 9.0 nH | 0.82 nH | 2.85 dB | −18.6 dB | |
+| 8.8 nH | 0.82 nH | 2.82 dB | −20.0 dB | |
+| 8.8 nH | 0.78 nH | 2.80 dB | −18.8 dB | −14.5 dB |
+| 8.8 nH | 0.72 nH | 2.78 dB | −17.2 dB | |
+| 8.4 nH | 0.72 nH | 2.72 dB | −16.3 dB | −12.4 dB |
+| 8.2 nH | 0.65 nH | 2.67 dB | −14.3 dB | |
+
+Lg 8.8 nH and Ls 0.78 nH keep S11 at −14 dB or better at every corner, as the S11 budget of the architecture asks, and leave 0.2 dB to the 3 dB noise stretch row at ss_hot.
+
+The figures below are the least top gain over the band, the worst noise figure at the top code over the band and the worst S11 over the band and the four codes, at each corner without mismatch:
+
+| Corner | Without pads: gain, NF, S11 | Pads and ESD, coils unchanged | Pads and ESD, re-centred |
+|---|---|---|---|
+| tt | 19.38 dB, 2.04 dB, −19.6 dB | 18.71 dB, 2.19 dB, −13.7 dB | 18.08 dB, 2.12 dB, −18.4 dB |
+| ss_hot | 18.44 dB, 2.66 dB, −18.1 dB | 16.92 dB, 2.94 dB, −10.6 dB | 17.35 dB, 2.80 dB, −18.8 dB |
+| ss_cold | 19.65 dB, 1.64 dB, −21.3 dB | 18.59 dB, 1.79 dB, −12.1 dB | 18.51 dB, 1.70 dB, −22.5 dB |
+| ff_cold | 19.19 dB, 1.60 dB, −14.8 dB | 19.59 dB, 1.67 dB, −18.0 dB | 17.70 dB, 1.65 dB, −14.5 dB |
+| ff_hot | 18.21 dB, 2.54 dB, −15.0 dB | 18.24 dB, 2.69 dB, −15.1 dB | 16.93 dB, 2.66 dB, −15.3 dB |
+
+In the re-centred circuit the steps stay within 5.77 to 6.27 dB, the range within 17.53 to 17.90 dB and μ at 1.516 or more (ss_hot). The S11 spread stretch row stays missed except at ss_hot (0.99 dB). A .noise run at 2140 MHz and ss_hot with each device's contribution listed (Lg 8.8 nH, Ls 0.82 nH) puts the noise of the six ESD diodes at about 0.2% of the output noise, so the rise in NF comes from the match and the lower tank gain, not from the diodes. The top gain loses 0.7 to 1.5 dB, most at ff_hot, where it is 0.93 dB above the gain_top limit. Most of that loss comes from the smaller Ld, whose loss resistance at Q 10 sets the tank's impedance. A tank capacitor Ct smaller by the added capacitance at out would let Ld stay at 3.7 nH and win back about 0.6 dB; that was not tried.
+
+Every figure comes from `signoff sim signoff/kaolna.toml BENCH --corner C --samples 0` (BENCH sp, noise and gain), one bench at one corner, on the working tree over commit 54550b0 with lna_drv from its schematic. The first column is that commit as it stands.
+
+## Diode current at compression
+
+The esd bench (bench/esd.sp, kaolna/post_esd.py) drives the top code with one tone at 2140 MHz from 50 Ω. It steps the available power up from −25 dBm by 1 dB, at most 26 levels, and reads the gain from the 2140 MHz Fourier component of rfout over 10 to 60 ns. It stops at the first level 1 dB below the gain of the first level, interpolates the 1 dB compression level between the last two, and runs again at that level. The project row esd_out_peak is the peak over the same window of the current that the diode from out to vdd conducts.
+
+The kit's diode reports as `id` the conducted current plus the current that charges its junction capacitance, and the latter is hundreds of µA at 2140 MHz whether or not the junction conducts. The bench therefore takes `id` less `capcur`. Both probes are set once at the top of the deck's control block and name the diode instance in kaolna_core, so they must be renamed when the core is simulated from its extraction.
+
+| Corner | 1 dB compression | out above vdd | Diode current |
+|---|---|---|---|
+| tt | −12.75 dBm | 0.600 V | 0.094 µA |
+| ss_hot | −13.40 dBm | 0.483 V | 0.34 µA |
+| ss_cold | −14.42 dBm | 0.531 V | 0.0001 µA |
+| ff_cold | −12.14 dBm | 0.674 V | 0.007 µA |
+| ff_hot | −11.79 dBm | 0.589 V | 7.49 µA |
+
+The 2 kV diode stays below the 10 µA limit at every corner, so the fallback of two diodes in series on the up path is not needed. The current rises steeply with temperature, so ff_hot binds with 2.5 µA to spare. The row is judged at every corner, and the bench gives `as_printed` for its figure, because signoff would otherwise take the tiny currents of the cold corners for a unit slip.
+
+One run of the bench takes 3.0 to 3.3 minutes at every corner on one thread. The figures come from `signoff sim signoff/kaolna.toml esd --corner C --samples 0` on the same working tree.
