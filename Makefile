@@ -34,7 +34,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs: netlists, layouts and extraction, unit tests, then every configuration whole
-check: netlist layout pex mim test
+check: netlist layout pex mim lef test
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -59,7 +59,7 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl layout/extblock.py
 build/layout/kaolna_core.mag: $(LAYOUTS)
 
 # DRC, LVS and extraction of the drawn cells, and their own benches on the extracted netlists
-lvs: netlist layout
+lvs: netlist layout pex lef
 	signoff run signoff/core.toml
 
 # Extracted netlists of the drawn cells and of the whole core, and the same with each device's fingers joined

@@ -11,7 +11,7 @@ Xbias ibias vdd vg vdd vbn vdd 0 lna_bias
 XRb g1 vg 0 rppd w=0.5u l=20u m=1 b=0
 Xm1 casc g1 src m1_copy
 Vprobe src srcl dc 0
-XLs srcl 0 coil l=0.57n
+XLs srcl 0 coil l=0.78n
 
 * eight copies of one cascode unit (two half devices each), gates on vdd, so casc sits where the array puts it
 XMc1 vdd vdd casc 0 sg13_lv_nmos w=9u l=0.3u ng=2 m=1

@@ -12,12 +12,17 @@ Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Rport2 p2 0 50
 
-* lna_input with the macro's coils and wire loads
-XLg rfin rfg coil l=9.9n
-XLs src 0 coil l=0.57n
+* lna_input with the macro's coils, the ESD pairs of the rfg and src pads, the pads' extracted
+* 16 fF each and an estimated load on casc
+XLg rfin rfg coil l=8.8n
+XLs src 0 coil l=0.78n
 Xinput rfg src casc vg 0 lna_input
-Cwrfg rfg 0 30f
-Cwsrc src 0 20f
+Xesdrfgup vdd rfg 0 diodevdd_2kv
+Xesdrfgdown vdd rfg 0 diodevss_2kv
+Xesdsrcup vdd src 0 diodevdd_2kv
+Xesdsrcdown vdd src 0 diodevss_2kv
+Cpadrfg rfg 0 16f
+Cpadsrc src 0 16f
 Cwcasc casc 0 20f
 
 * bias at the design current

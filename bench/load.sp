@@ -10,7 +10,7 @@ Lbw2 dump_pad dump_bw 1n
 Rbw2 dump_bw vdd_dump 0.1
 
 * lna_load with the tank coil of the macro
-XLd vdd out coil l=3.7n
+XLd vdd out coil l=3.45n
 Xload out vdd vdd_dump 0 lna_load
 
 * 1 A into vdd, for its impedance

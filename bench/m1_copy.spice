@@ -20,7 +20,7 @@ XMh d g s 0 sg13_lv_nmos w=20u l=0.13u ng=10 m=1 rfmode=1
 .subckt m1_bias vg casc vdd
 Iref vdd nr 6m
 Xcopy nr vg sr m1_copy
-XLs sr 0 coil l=0.57n
+XLs sr 0 coil l=0.78n
 Rsense casc sense 1meg
 Csense sense 0 1u
 Bhold vg 0 v=0.7+0.7*tanh(100*(v(nr)-v(sense))/0.7)

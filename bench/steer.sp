@@ -13,7 +13,7 @@ Itest 0 out dc 0 ac {probe}
 
 * M1 driven straight at its gate node
 Vdrive rfg 0 dc 0 ac {drive}
-XLs src 0 coil l=0.57n
+XLs src 0 coil l=0.78n
 Xinput rfg src casc vg 0 lna_input
 Xsteer casc out vdd vq gl0 gd0 gl1 gd1 gl2 gd2 0 lna_steer
 Xdrv pin0 pin1 pin2 gl0 gd0 gl1 gd1 gl2 gd2 vq vdd 0 lna_drv

@@ -12,7 +12,7 @@ Vdump vdd_dump 0 {vdd}
 Xbias vg casc vdd m1_bias
 Vdrive g1 vg dc 0 ac 1
 Xm1 casc g1 src m1_copy
-XLs src 0 coil l=0.57n
+XLs src 0 coil l=0.78n
 Cwsrc src 0 20f
 Cwcasc casc 0 20f
 

@@ -265,13 +265,13 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R38
      - Probes by instance name break on a flat extracted core.
      - every row fails once the core is extracted whole
-     - layout/join.py names every joined device after its schematic instance (XM1a, XMrc, XMsf), so the probes hold on the drawn cells; the whole core is still to come.
-     - Every bench on the joined netlists; tests/test_join.py.
+     - layout/core_join.py flattens the core's schematic the way Magic names the flat core's nets, joins every device's fingers by their terminals and names it by its schematic path (Xinput.XM1a, Xbias.XMrc, Xbuf.XMsf), which ngspice reaches as @n.xdut.xcore.xinput.xm1a; every bench probes that path.
+     - tests/test_probes.py checks every probed name against build/joined/kaolna_core.spice; every bench of signoff/kaolna.toml runs on it.
    * - R39
      - Schematic-only faults no longer reach a drawn cell's simulation.
      - the faults check fails
-     - Still to come with the whole macro drawn.
-     - Listed in signoff/pending.
+     - Every circuit fault is one slip in both a schematic and a layout script, built with make netlist layout pex, which rebuilds the whole core and its own extraction; the model-moving fault is a slip in model/kaolna_lna.va, which the model bench compiles itself; the rfout wire-load fault went with its capacitor.
+     - The faults check of signoff/kaolna.toml on the whole extracted core, and core_dump_strap in signoff/core.toml.
    * - R40
      - A second-order band-pass misses the circuit by 0.58 dB off the band.
      - model_gain would fail on a held-out grid
@@ -295,8 +295,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R44
      - A 75 µm gate-line capacitor is 9.92 Ω at 2110 MHz at bcs.
      - the lna_drv row would have no margin
-     - Still to come with lna_drv drawn and its block row.
-     - Listed in signoff/pending.
+     - The kit's rule MIM.g allows one MIM of at most 75 × 75 µm, so each line capacitor is two 75 × 45.2 µm halves in parallel (about 10.3 pF at tt, an 82 µm square's worth).
+     - Row gate_line_impedance of signoff/core.toml at every corner, 8.13 Ω worst (ff_cold and ff_hot) in the helper runs noted in doc/notes/drawn-core.md.
    * - R45
      - Mprep and Mcg1 stand in series between vdd and vg, where 0.37 V is left at ss_hot, so Mcg1 sits 45 mV into triode there and the check, which judged only M1 and Mrc, passes it.
      - M1 outside 10% in crossing samples
@@ -310,8 +310,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R47
      - rfg, src and out leave the chip with no pad and no ESD protection.
      - every RF figure of a chip that could ship would move
-     - Still to come with the whole macro drawn.
-     - Listed in signoff/pending.
+     - Each pin has a 60 µm TopMetal2 pad and the kit's 2 kV pair inside kaolna_core, and the coils are re-centred (Lg 8.8 nH, Ls 0.78 nH, Ld 3.45 nH).
+     - Every row of signoff/kaolna.toml on the whole extracted core; doc/notes/pads-esd.md.
    * - R48
      - The top gain of 21.6 to 23.7 dB costs about 3.5 dB of IIP3 that the specification does not need.
      - linearity against transmitter leakage
@@ -330,8 +330,8 @@ The first release was reviewed on a clean-clone CI run, on single benches at cro
    * - R51
      - The rule that the diode from out to vdd must not conduct names no current.
      - minor: an untestable rule
-     - Still to come with the pads and ESD: at most 10 µA peak at the top-code compression point at ff_hot.
-     - Listed in signoff/pending.
+     - Row esd_out_peak, at most 10 µA peak in the diode from out to vdd at the top-code compression point, at every corner. One diode gave 10.66 µA at ff_hot on the whole extracted core, so the up path of out is two diodes in series.
+     - The esd bench of signoff/kaolna.toml; doc/notes/pads-esd.md.
    * - R52
      - README and the datasheet say that the noise figure holds in every step, while it rises as the gain falls.
      - a claim that a user's first run contradicts

@@ -264,3 +264,29 @@ def test_band_figures():
     found["zin"][4] = -1 + 0j
     with pytest.raises(ValueError, match="positive real part"):
         post_curves.band_figures(found)
+
+
+def test_pin_map_from_lef(tmp_path):
+    lef = tmp_path / "core.lef"
+    lef.write_text("MACRO kaolna_core\n  SIZE 522.000 BY 454.440 ;\n  PIN rfg\n    PORT\n      LAYER TopMetal2 ;\n"
+                   "        RECT 372.0 2.0 432.0 62.0 ;\n    END\n  END rfg\n  PIN vss\n    PORT\n      LAYER Metal5 ;\n"
+                   "        RECT 521.0 103.0 522.0 105.0 ;\n    END\n  END vss\n  OBS\n      LAYER Metal1 ;\n"
+                   "        RECT 0 0 522 454 ;\n  END\nEND kaolna_core\n")
+    table, size = datasheet.pin_table(lef)
+    print(table)
+    assert "| rfg | TopMetal2 | (402.0, 32.0) | 60.0 × 60.0 |" in table
+    assert "| vss | Metal5 | (521.5, 104.0) | 1.0 × 2.0 |" in table
+    assert size.startswith("522.0 × 454.44 µm (0.2372 mm²)")
+
+
+@pytest.mark.parametrize("text", ["", "MACRO x\n  PIN a\n  END a\n", "MACRO x\n  SIZE 1 BY 1 ;\n  PIN a\n LAYER M1 ;\n RECT 0 0 x 1 ;\n  END a\n"])
+def test_pin_map_refuses_a_broken_lef(tmp_path, text):
+    lef = tmp_path / "core.lef"
+    lef.write_text(text)
+    with pytest.raises(datasheet.Refused):
+        datasheet.pin_table(lef)
+
+
+def test_pin_map_refuses_a_missing_lef(tmp_path):
+    with pytest.raises(datasheet.Refused):
+        datasheet.pin_table(tmp_path / "none.lef")

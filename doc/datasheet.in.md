@@ -4,7 +4,7 @@
 
 kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz) on IHP SG13G2, built from the 1.2 V sg13_lv devices. At its top gain it gives <!-- gain_tt --> dB or more of voltage gain into a mixer input at tt, and <!-- gain_least --> dB or more at every corner. Three static pins set eight gains, of which the four thermometer codes are 6 dB apart. The gain is stepped by current steering in the cascode, so the input device keeps its bias in every pattern and the input match holds. The amplifier draws <!-- power_tt --> mW from 1.2 V at tt, the 100 µA bias current included, and a pin puts it in standby.
 
-The macro `kaolna_lna` (spice/kaolna_lna.spice) contains the six leaf cells and lumped models of its three coils. The drawn cells are lna_input, lna_steer, lna_bias, lna_load and lna_buf; lna_drv is still a schematic. The coils (Lg 9.9 nH, Ls 0.57 nH, Ld 3.7 nH, each with Q = 10 at 2140 MHz) are modelled in the macro and are not part of the drawn core, so you must provide them with that inductance and a Q of 10 or better.
+The hard macro is the drawn core `kaolna_core` (<!-- core_size -->), which holds the six leaf cells, a bond pad with the kit's ESD diodes on each of rfg, src and out, and every route between them. The macro `kaolna_lna` (spice/kaolna_lna.spice) is that core with lumped models of its three off-chip coils (Lg 8.8 nH from rfin to rfg, Ls 0.78 nH from src to vss, Ld 3.45 nH from vdd to out, each with Q = 10 at 2140 MHz), so you must provide the coils with that inductance and a Q of 10 or better. Every figure below comes from the whole core as extracted from its layout.
 
 ## Pins
 
@@ -67,7 +67,7 @@ The source column says which netlists made a row's figures, as every run folder 
 
 <!-- netlists -->
 
-A cell extracted by the project is simulated from its extracted layout with each device's fingers joined, and lna_input with its RF transistor model back on every M1 instance. A schematic cell carries estimated wire loads on its inner nets.
+kaolna_core is simulated from its own extracted netlist: Magic's extraction of the whole core without its ESD diodes, which Magic cannot extract, with each device's fingers joined and named by its schematic path, M1 with its RF transistor model on every instance, and the diodes put back on their nets (layout/core_join.py). In signoff/core.toml each leaf is extracted alone for the bench that holds it.
 
 The drawn cells are also judged alone, each on a bench that holds it by itself:
 
@@ -117,10 +117,23 @@ It is judged by two rows of the performance table: iip3_top from its own two-ton
 
 ## Layout
 
+The core measures <!-- core_size -->. Its cells are placed without overlap, and its pads are 60 µm octagons on TopMetal2. The out pad's path to vdd is two ESD diodes in series, so the pad can swing above vdd at the compression point without the diode conducting.
+
+![kaolna_core](kaolna_core.png)
+
+The pins as `make lef` writes them (build/lef/kaolna_core.lef), in µm from the core's origin:
+
+<!-- pins_layout -->
+
+The pads and the whole-core extraction moved the RF figures as below. The previous release simulated the leaves extracted one by one, with the routes as estimated wire loads and no pads, in the whole run of CI on commit 97903ea. The coils were re-centred with the pads (Lg 9.9 to 8.8 nH, Ls 0.57 to 0.78 nH, Ld 3.7 to 3.45 nH, doc/notes/pads-esd.md).
+
+<!-- release -->
+
 | Cell | Size |
 |---|---|
 | lna_input | 127.2 × 41.2 µm |
 | lna_steer | 59.4 × 26.0 µm |
+| lna_drv | 370.0 × 284.8 µm |
 | lna_bias | 213.6 × 140.4 µm |
 | lna_load | 289.8 × 152.4 µm |
 | lna_buf | 37.2 × 31.9 µm |
@@ -128,6 +141,8 @@ It is judged by two rows of the performance table: iip3_top from its own two-ton
 ![lna_input](lna_input.png)
 
 ![lna_steer](lna_steer.png)
+
+![lna_drv](lna_drv.png)
 
 ![lna_bias](lna_bias.png)
 
