@@ -21,11 +21,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Probes of the diode from out to vdd. The name follows the core's netlist, so it changes once the
-* core is simulated from its extraction. The diode's id includes the current that charges its
-* junction capacitance, so the conducted current is id less capcur.
-set esd_current = @d.xdut.xcore.xesdoutup.diodevdd_2kv[id]
-set esd_charge = @d.xdut.xcore.xesdoutup.diodevdd_2kv[capcur]
+* Probes of the two diodes in series from out to vdd, named as in the core's netlist: xesdoutup1
+* on out and xesdoutup2 on vdd. A diode's id includes the current that charges its junction
+* capacitance, so the conducted current is id less capcur.
+set esd_current = @d.xdut.xcore.xesdoutup1.diodevdd_2kv[id]
+set esd_charge = @d.xdut.xcore.xesdoutup1.diodevdd_2kv[capcur]
+set vdd_side_current = @d.xdut.xcore.xesdoutup2.diodevdd_2kv[id]
+set vdd_side_charge = @d.xdut.xcore.xesdoutup2.diodevdd_2kv[capcur]
 
 op
 let i_follower = @n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]
@@ -81,12 +83,14 @@ if $found = 1
   set p1db = "$&p1db"
   alterparam pavail_dbm = $p1db
   reset
-  save v(rfin) v(rfout) v(vdd) v(xdut.out) $esd_current $esd_charge
+  save v(rfin) v(rfout) v(vdd) v(xdut.out) v(xdut.xcore.esdout_mid) $esd_current $esd_charge $vdd_side_current $vdd_side_charge
   tran 5p 60n 0 10p
   let i_total = $esd_current
   let i_esd = $esd_current - $esd_charge
+  let i_esd_vdd_side = $vdd_side_current - $vdd_side_charge
   let v_above = v(xdut.out) - v(vdd)
-  wrdata esd_p1db.txt v(rfin) v(rfout) v_above i_esd i_total
+  let v_inner_above = v(xdut.xcore.esdout_mid) - v(vdd)
+  wrdata esd_p1db.txt v(rfin) v(rfout) v_above i_esd i_total i_esd_vdd_side v_inner_above
   let p1db_dbm = $p1db
   wrdata p1db.txt p1db_dbm
 else

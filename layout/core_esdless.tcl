@@ -6,12 +6,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd [file join $root build layout]
 load kaolna_core
 
-# Delete the six diode instances
-foreach net {rfg src out} {
-    foreach side {up down} {
-        select cell Xesd${net}${side}
-        delete
-    }
+# Delete the seven diode instances
+foreach name {Xesdrfgup Xesdrfgdown Xesdsrcup Xesdsrcdown Xesdoutup1 Xesdoutup2 Xesdoutdown} {
+    select cell $name
+    delete
 }
 
 # Save under a name of its own, leaving kaolna_core.mag as built

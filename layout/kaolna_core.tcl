@@ -41,6 +41,7 @@ set rfg_pad_y 2.0
 set src_pad_y 108.0
 set out_pad_y 220.0
 set esd_pitch 15.0
+set esd_rise 39.0
 
 # TopMetal2 leaves a pad for at least 7 um (Pad.fR)
 set pad_exit 7.5
@@ -147,30 +148,38 @@ proc pair_rect {layer base sign y0 u1 y1 u2 y2} {
     rect $layer [expr {min($xa, $xb)}] [expr {$y0 + $y1}] [expr {max($xa, $xb)}] [expr {$y0 + $y2}]
 }
 
-# ESD pair of one pad: diodevdd_2kv and diodevss_2kv side by side with their
-# metal2 fingers strapped on metal3, PAD joined on metal4 and lifted to
-# TopMetal2, VDD taken to the metal4 lane and VSS to the metal5 lane. The
-# frame u is that of diodevdd_2kv's origin, with the lanes past u = 26.5.
-proc esd_pair {net base y0 sign} {
-    global esd esd_pitch x_vdd_lane x_vss_lane vdd_lane_x1 vdd_lane_x2 vss_lane_x1 vss_lane_x2
-    set orient [expr {$sign > 0 ? 0 : "h"}]
-    put diodevdd_2kv Xesd${net}up $orient $base $y0
-    put diodevss_2kv Xesd${net}down $orient [expr {$base + $sign * $esd_pitch}] $y0
-    set rows {7.85 11.2 16.85 20.2 25.85 29.2}
-
-    # Finger straps: PAD of both, VDD of the first, VSS of the second
-    foreach {u1 u2} {-1.7 3.9 13.3 18.9} {
+# Strap the metal2 fingers of diodes in one row on metal3, given the u spans
+# of their left and right combs
+proc finger_straps {base sign y0 left right} {
+    foreach {u1 u2} $left {
         pair_rect metal3 $base $sign $y0 $u1 6.3 $u2 30.8
-        foreach {r1 r2} $rows {
+        foreach {r1 r2} {7.85 11.2 16.85 20.2 25.85 29.2} {
             pair_rect via2 $base $sign $y0 $u1 $r1 $u2 $r2
         }
     }
-    foreach {u1 u2} {7.75 10.55 22.75 25.55} {
+    foreach {u1 u2} $right {
         pair_rect metal3 $base $sign $y0 $u1 6.3 $u2 30.8
         foreach {r1 r2} {6.45 12.6 15.45 21.6 24.45 30.6} {
             pair_rect via2 $base $sign $y0 [expr {$u1 + 0.1}] $r1 [expr {$u2 - 0.1}] $r2
         }
     }
+}
+
+# ESD pair of one pad: diodevdd_2kv and diodevss_2kv side by side with their
+# metal2 fingers strapped on metal3, PAD joined on metal4 and lifted to
+# TopMetal2, VDD taken to the metal4 lane and VSS to the metal5 lane. The
+# frame u is that of diodevdd_2kv's origin, with the lanes past u = 26.5.
+# With series set, the up path has a second diodevdd_2kv above the pair
+# (series_diode), which takes the first one's VDD instead of the lane.
+proc esd_pair {net base y0 sign {series 0}} {
+    global esd esd_pitch x_vdd_lane x_vss_lane vdd_lane_x1 vdd_lane_x2 vss_lane_x1 vss_lane_x2
+    set orient [expr {$sign > 0 ? 0 : "h"}]
+    set up [expr {$series ? "Xesd${net}up1" : "Xesd${net}up"}]
+    put diodevdd_2kv $up $orient $base $y0
+    put diodevss_2kv Xesd${net}down $orient [expr {$base + $sign * $esd_pitch}] $y0
+
+    # Strap PAD of both, VDD of the first and VSS of the second
+    finger_straps $base $sign $y0 {-1.7 3.9 13.3 18.9} {7.75 10.55 22.75 25.55}
 
     # PAD joined on metal4 and lifted to TopMetal2 between the second pair's
     # columns
@@ -181,11 +190,16 @@ proc esd_pair {net base y0 sign} {
     set x_lift [expr {$base + $sign * 20.7}]
     stack7 $x_lift [expr {$y0 + 18.5}] 4
 
-    # VDD fingers on metal4 to the vdd lane, and the second diode's vdd ring
+    # Take the first diode's VDD fingers to the vdd lane on metal4, or up to
+    # the series diode, and the second diode's vdd ring to the lane
     set lane_vdd [expr {$sign > 0 ? $vdd_lane_x2 : $vdd_lane_x1}]
-    pair_rect via3 $base $sign $y0 8.05 7.6 10.25 11.4
-    rect metal4 [expr {min($base + $sign * 7.75, $lane_vdd)}] [expr {$y0 + 7.2}] \
-        [expr {max($base + $sign * 7.75, $lane_vdd)}] [expr {$y0 + 11.8}]
+    if {$series} {
+        series_diode $net $base $y0 $sign
+    } else {
+        pair_rect via3 $base $sign $y0 8.05 7.6 10.25 11.4
+        rect metal4 [expr {min($base + $sign * 7.75, $lane_vdd)}] [expr {$y0 + 7.2}] \
+            [expr {max($base + $sign * 7.75, $lane_vdd)}] [expr {$y0 + 11.8}]
+    }
     set x_ring [expr {$base + $sign * ($esd_pitch + 4.86)}]
     stack $x_ring [expr {$y0 + 36.4}] 1 4
     rect metal4 [expr {min($x_ring, $lane_vdd)}] [expr {$y0 + 35.95}] \
@@ -209,26 +223,70 @@ proc esd_pair {net base y0 sign} {
     dict set esd $net lift [list $x_lift [expr {$y0 + 18.5}]]
 }
 
+# Second diodevdd_2kv of a series up path, placed over the first one. The
+# first diode's VDD fingers rise on metal4, clear of the PAD bar, to this
+# diode's PAD fingers, on the inner net esd<net>_mid. Its VDD goes to the
+# vdd lane and its substrate ring to the vss lane.
+proc series_diode {net base y0 sign} {
+    global esd_rise vdd_lane_x1 vdd_lane_x2 vss_lane_x1 vss_lane_x2
+    set orient [expr {$sign > 0 ? 0 : "h"}]
+    set y1 [expr {$y0 + $esd_rise}]
+    put diodevdd_2kv Xesd${net}up2 $orient $base $y1
+    finger_straps $base $sign $y1 {-1.7 3.9} {7.75 10.55}
+
+    # Join the first diode's VDD to this diode's PAD
+    pair_rect via3 $base $sign $y0 8.05 24.1 10.25 29.0
+    pair_rect metal4 $base $sign $y0 7.75 23.7 10.55 [expr {$esd_rise + 11.8}]
+    pair_rect metal4 $base $sign $y1 -1.7 7.2 10.55 11.8
+    pair_rect via3 $base $sign $y1 -1.4 7.6 3.6 11.4
+    box [grid [expr {$base + $sign * 9.15}]]um [grid [expr {$y0 + 33.0}]]um \
+        [grid [expr {$base + $sign * 9.15}]]um [grid [expr {$y0 + 33.0}]]um
+    label esd${net}_mid c metal4
+
+    # Take VDD to the vdd lane
+    set lane_vdd [expr {$sign > 0 ? $vdd_lane_x2 : $vdd_lane_x1}]
+    pair_rect via3 $base $sign $y1 8.05 16.6 10.25 20.4
+    rect metal4 [expr {min($base + $sign * 7.75, $lane_vdd)}] [expr {$y1 + 16.2}] \
+        [expr {max($base + $sign * 7.75, $lane_vdd)}] [expr {$y1 + 20.8}]
+
+    # Take the substrate ring to the vss lane
+    set lane_vss [expr {$sign > 0 ? $vss_lane_x2 : $vss_lane_x1}]
+    set x_sub [expr {$base + $sign * 4.86}]
+    stack $x_sub [expr {$y1 + 0.675}] 1 5
+    rect metal5 [expr {min($x_sub, $lane_vss)}] [expr {$y1 + 0.27}] \
+        [expr {max($x_sub, $lane_vss)}] [expr {$y1 + 1.08}]
+}
+
 # One bond pad with its ESD pair, joined on TopMetal2
-proc pad_with_esd {net x y base y0 sign} {
-    global pad_side pad_centre
+proc pad_with_esd {net x y base y0 sign {series 0}} {
+    global pad_side pad_centre tm2_space
     put_corner kaolna_core_pad Xpad$net $x $y
     dict set pad_centre $net [list [expr {$x + $pad_side / 2.0}] [expr {$y + $pad_side / 2.0}]]
-    esd_pair $net $base $y0 $sign
+    esd_pair $net $base $y0 $sign $series
     lassign [dict get $::esd $net lift] x_lift y_lift
     set x_pad [expr {$x + $pad_side / 2.0}]
-    rect metal7 [expr {min($x_lift, $x_pad) - 1.5}] [expr {$y_lift - 1.5}] \
-        [expr {max($x_lift, $x_pad) + 1.5}] [expr {$y_lift + 1.5}]
+
+    # Enter the pad on its straight side. The octagon's corners are cut by
+    # side / (2 + sqrt 2), and a bar that meets the cut leaves a notch below
+    # TM2.b and a short exit (Pad.fR), so a lift beside a corner first runs
+    # up or down on TopMetal2.
+    set clear [expr {$pad_side / (2 + sqrt(2)) + $tm2_space + 2.0}]
+    set y_entry [expr {min(max($y_lift, $y + $clear), $y + $pad_side - $clear)}]
+    rect metal7 [expr {$x_lift - 1.5}] [expr {min($y_lift, $y_entry) - 1.5}] \
+        [expr {$x_lift + 1.5}] [expr {max($y_lift, $y_entry) + 1.5}]
+    rect metal7 [expr {min($x_lift, $x_pad) - 1.5}] [expr {$y_entry - 1.5}] \
+        [expr {max($x_lift, $x_pad) + 1.5}] [expr {$y_entry + 1.5}]
 }
 
 # Three pads: src and out at the right edge with their pairs left of the
-# lanes, rfg under lna_input with its pair right of the lanes
+# lanes, rfg under lna_input with its pair right of the lanes. The out pair
+# sits low beside its pad to leave room above it for its series diode.
 proc core_pads {} {
     global pad_x rfg_pad_x rfg_pad_y src_pad_y out_pad_y vdd_lane_x1 vss_lane_x2 pad_side
     set left_base [expr {$vdd_lane_x1 - 1.0 - 26.0}]
     set right_base [expr {$vss_lane_x2 + 1.0 + 26.0}]
     pad_with_esd src $pad_x $src_pad_y $left_base [expr {$src_pad_y + 4.0}] 1
-    pad_with_esd out $pad_x $out_pad_y $left_base [expr {$out_pad_y + 6.0}] 1
+    pad_with_esd out $pad_x $out_pad_y $left_base [expr {$out_pad_y - 9.0}] 1 1
     pad_with_esd rfg $rfg_pad_x $rfg_pad_y $right_base [expr {$rfg_pad_y + 10.0}] -1
 }
 
@@ -470,7 +528,7 @@ puts "kaolna_core: out"
 # TopMetal2
 set out_bus [at Xsteer/out]
 set out_join [dict get $esd out pad_bar]
-set y_out [expr {$out_pad_y + 22.0}]
+set y_out [mid_y $out_join]
 rect metal3 [lindex $out_bus 0] [expr {$y_out - 1.5}] [lindex $out_join 0] [expr {$y_out + 1.5}]
 
 set buf_out [at Xbuf/out]

@@ -14,7 +14,9 @@ Xesdrfgup vdd rfg vss diodevdd_2kv
 Xesdrfgdown vdd rfg vss diodevss_2kv
 Xesdsrcup vdd src vss diodevdd_2kv
 Xesdsrcdown vdd src vss diodevss_2kv
-Xesdoutup vdd out vss diodevdd_2kv
+* Two diodes in series from out to vdd, since one alone conducts over 10 uA at ff_hot on the peaks at compression
+Xesdoutup1 esdout_mid out vss diodevdd_2kv
+Xesdoutup2 vdd esdout_mid vss diodevdd_2kv
 Xesdoutdown vdd out vss diodevss_2kv
 
 .ends kaolna_core

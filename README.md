@@ -3,17 +3,19 @@
 kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins, and the other four pin patterns give the gains between them. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.3, 3.8 and 7.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
 
 ```
- vdd ──┬── Ld (Q=10) ──┬── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
+ vdd ──┬── Ld (Q=10) ──┬── out pad ── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
        │               out ───────────────────────────── lna_buf ── rfout ── 300 fF ‖ 2 kΩ
        │               │ load drains                     (follower, sink, drain switch)
        │            lna_steer ── dump drains ── vdd_dump
        │               │ casc        (fixed leg and legs of 1, 2 and 4 units)
- rfin ── Lg (Q=10) ── rfg ── lna_input (M1, Cdc, Rb) ── src ── Ls (Q=10) ── vss
+ rfin ── Lg (Q=10) ── rfg pad ── lna_input (M1, Cdc, Rb) ── src pad ── Ls (Q=10) ── vss
                                     │ vg
  ibias ── lna_bias ── vg, vbn       (replica bias, folded loops, standby switches)
  en ────────┴── lna_buf
  gc0 gc1 gc2 ── lna_drv ── gl0 gd0 gl1 gd1 gl2 gd2, vq (quiet copy of vdd)
 ```
+
+The hard macro is the drawn core kaolna_core (spice/kaolna_core.spice, layout/kaolna_core.tcl), 522 × 454.4 µm (0.237 mm²), with the six leaf cells, a 60 µm pad with the kit's ESD diodes on each of rfg, src and out, and every route between them. spice/kaolna_lna.spice adds the three off-chip coils (Lg 8.8 nH, Ls 0.78 nH, Ld 3.45 nH, Q = 10 at 2140 MHz), which you must provide with that inductance and a Q of 10 or better.
 
 ## Results
 
@@ -67,7 +69,8 @@ The layout scripts run the klayout module under $PYTHON_EXE when that is set. ma
 |---|---|
 | `make sim CODE=3 CORNER=tt` | gain, S11 and noise figure across the band at one code and corner |
 | `make signoff-local` | the whole `signoff run signoff/kaolna.toml`, then every row with its status and source |
-| `make layout lvs pex` | draws the core with Magic, runs DRC, LVS and each drawn cell's own bench (signoff/core.toml), and writes the extracted netlists that the benches simulate |
+| `make layout lvs pex` | draws the leaves and the whole core with Magic, writes the extracted netlists that the benches simulate, and runs DRC, LVS, the LEF check and each leaf's own bench (signoff/core.toml) |
+| `make lef views` | writes the core's LEF, then every view of the macro into build/views/ |
 | `make model datasheet` | fits the behavioural model at every corner, then rebuilds doc/datasheet.md and its plots (matplotlib) from whole runs of the current commit |
 | `make iip3-sweep` | sweeps the model at every corner and code, recorded in runs/iip3-sweep.md |
 | `make crossings` | every bench that judges a row at the five crossings that the corners leave out, with the rows' samples, recorded in runs/crossings.md |
@@ -86,13 +89,29 @@ pre_osdi build/model/kaolna_lna.osdi
 .endc
 ```
 
+## Views
+
+`make views` builds the core and the model, runs the S-parameter bench at every corner and writes the integrator's views into build/views/:
+
+| View | File | Source |
+|---|---|---|
+| Layout | kaolna_core.gds | layout/kaolna_core.tcl, written by layout/gds.tcl |
+| Abstract | kaolna_core.lef | `make lef` (layout/lef.tcl): each pin on its own metal, the rest as obstructions |
+| Extracted netlist | kaolna_core.spice | `make pex`: Magic's flat extraction with fingers joined, devices named by schematic path and the ESD diodes put back (layout/core_join.py) |
+| Macro with coils | kaolna_lna.spice, coil.spice | spice/ |
+| Behavioural model | kaolna_lna.va, kaolna_lna_CORNER.spice | model/ and `make model` |
+| Two-port | touchstone/kaolna_lna_CORNER_codeK.s2p | bench/sp.sp at each corner and code; the header states both terminations |
+| Symbol | kaolna_lna.sym | xschem/kaolna_lna.sym |
+
+To simulate the extracted macro, include kaolna_lna.spice, coil.spice and kaolna_core.spice, and the kit's sg13g2_esd.lib for the ESD diodes. The core's total MIM area, 144,132 µm², is checked against the kit's recommended 174,800 µm² a chip by `make mim`.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
-| layout/ | Magic scripts of the drawn cells and the script of their pictures |
-| spice/ | the macro kaolna_lna and the coil model |
+| layout/ | Magic scripts of the leaves and the whole core, the own extraction of the core, and the script of the pictures |
+| spice/ | the core kaolna_core, the macro kaolna_lna with its coils, and the coil model |
 | model/ | Verilog-A behavioural model |
 | bench/ | plain ngspice testbenches |
 | kaolna/ | measurement package (numpy, scipy, scikit-rf) |

@@ -1,6 +1,6 @@
 # Drawn core and its extraction
 
-lna_input, lna_steer, lna_bias, lna_load, lna_buf and lna_drv are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. Magic's one-finger transistors also dominate the long transients. `make pex` therefore runs layout/join.py on each drawn cell, which reads the schematic netlist and Magic's netlist and writes build/joined/CELL.spice. There the fingers of every schematic device are joined into one instance named as in the schematic (XM1a, XMrc, XMrepa, XMcg1), with its total width, finger count, junction areas and perimeters, and the schematic's options such as rfmode=1. Copies that share their nets and size, such as the eight M1 instances, get equal shares of the fingers in Magic's order, so that each keeps its own mismatch draw. Dummies, whose four terminals are on one net, are joined into one instance per net and size. Every other line of Magic's netlist is kept as written, every parasitic capacitor and resistor bar included. The script stops with an error and writes nothing when a finger fits no schematic device or the widths and finger counts do not add up. signoff/kaolna.toml signs the drawn cells off on the joined netlists through the `extracted` key (lna_load on its plain extraction), and a probe written for the schematic, such as @n.xdut.xbias.xmrc.nsg13_lv_nmos[ids], works on them too. signoff/core.toml signs the same joined netlists off. `make pex` extracts through layout/extract.toml, which lists the drawn cells without the `extracted` key, because with the key `signoff extract` would hand back the joined netlist in place of Magic's.
+lna_input, lna_steer, lna_bias, lna_load, lna_buf and lna_drv are drawn by Magic scripts in layout/, one a cell, from the kit's device generators. `make layout` writes build/layout/CELL.mag, `make lvs` runs DRC, LVS and the core benches on them through signoff/core.toml, and `make pex` writes their extracted netlists to build/extracted/. Magic writes every finger of M1 as its own transistor, and the kit's RF model adds its gate resistance once per instance, so on Magic's netlist M1 would show a tenth of its drawn gate resistance and NF would read about 0.16 dB low. Magic's one-finger transistors also dominate the long transients. `make pex` therefore runs layout/join.py on each drawn cell, which reads the schematic netlist and Magic's netlist and writes build/joined/CELL.spice. There the fingers of every schematic device are joined into one instance named as in the schematic (XM1a, XMrc, XMrepa, XMcg1), with its total width, finger count, junction areas and perimeters, and the schematic's options such as rfmode=1. Copies that share their nets and size, such as the eight M1 instances, get equal shares of the fingers in Magic's order, so that each keeps its own mismatch draw. Dummies, whose four terminals are on one net, are joined into one instance per net and size. Every other line of Magic's netlist is kept as written, every parasitic capacitor and resistor bar included. The script stops with an error and writes nothing when a finger fits no schematic device or the widths and finger counts do not add up. signoff/core.toml signs each leaf off alone on its joined netlist through the `extracted` key (lna_load on its plain extraction). signoff/kaolna.toml signs off the whole core instead, as described below. `make pex` extracts through layout/extract.toml, which lists the drawn cells without the `extracted` key, because with the key `signoff extract` would hand back the joined netlist in place of Magic's.
 
 Note that the kit's model card scales the outer fringe capacitance of a MOS instance by 1/ng (cfrw), so a joined instance has less gate fringe capacitance than the same fingers written one by one. On the first release's 6 µm steering half device of two fingers at ss and 105 °C, the gate-drain overlap drops from 2.72 to 2.12 fF. At out this lifts the tank frequency slightly, and gain_top reads about 0.06 dB higher at tt and 0.12 dB higher at ss_hot than on Magic's netlist. The joined netlist models each device as the schematic does.
 
@@ -43,3 +43,10 @@ signoff/core.toml judges lna_drv alone with bench/drv.sp. You inject 1 A into on
 In lna_load the tank slot holds Ct and Rp side by side between out and vdd, with out on TopMetal1 straight to its pin, and the decaps of vdd and vdd_dump stand in separate columns that share no metal. Metal wider than 30 µm outside a MIM needs slits (Slt.c), so the tank slot's plates are kept to 20 µm bars. In lna_buf each column of the three large devices reaches its bus through vias at one end only, because metal of neighbouring columns running side by side put 132 fF between the follower's drain and rfout, which cost 0.94 dB of IIP3 at tt in a trial; it is 31 fF now. The buses carry 3 mA on 2 µm of metal3 (JMAXM3, 2 mA/µm).
 
 Magic does not write the EXTBlock marker of an rppd, and DRC and LVS refuse the resistor without it. The layout script therefore writes Rb's generated cell as GDS, adds the marker with layout/extblock.py, and reads the cell back read-only, so that Magic passes it on unchanged.
+
+## The whole core
+
+layout/kaolna_core.tcl places the six leaves as subcells, the three 60 µm pads and their ESD diodes, and draws every route between them as explicit rectangles (522 × 454.44 µm, 0.237 mm²; DRC has no error but the recommended rule MIM.gR, which signoff counts over the core and its listed leaves together, and LVS matches 172 devices and 12 ports in `signoff run signoff/core.toml --only drc,lvs,lef,pex` on commit 4bb1d24). lna_drv stands at the origin, lna_steer and lna_input (turned by 90°) to its right with casc between them 1 µm long, lna_bias and lna_load above a channel that carries vg, vq, vbn, en and ibias, and the pads at the right edge and under lna_input. The gate lines rise on TopMetal2 over lna_drv and drop onto lna_steer's pins, 85 to 290 µm long. No sensitive net (g1, casc, out, vg) runs under a decap.
+
+Magic cannot extract the kit's ESD diodes, so `make pex` extracts a copy of the core without them (layout/core_esdless.tcl, matched by `signoff extract` against the core's schematic without its diodes), and layout/core_join.py writes build/joined/kaolna_core.spice. It flattens the core's schematic the way Magic names the flat core's nets (the inner net n of Xbias is xbias_n), joins every device's fingers by its terminals as layout/join.py does for a leaf, names each joined device by its schematic path (Xinput.XM1a, Xbias.XMrc, Xbuf.XMsf), keeps M1's rfmode=1, and puts the ESD instances back on their nets. ngspice reaches such a device as @n.xdut.xcore.xinput.xm1a.nsg13_lv_nmos, so every bench probes the same path, and tests/test_probes.py checks every probed name against the built netlist. signoff/kaolna.toml lists kaolna_core alone with this netlist, which hides the leaves' own layouts, so every bench simulates the whole extracted core and no estimated wire load is left.
+

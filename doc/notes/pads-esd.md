@@ -57,7 +57,7 @@ Every figure comes from `signoff sim signoff/kaolna.toml BENCH --corner C --samp
 
 The esd bench (bench/esd.sp, kaolna/post_esd.py) drives the top code with one tone at 2140 MHz from 50 Ω. It steps the available power up from −25 dBm by 1 dB, at most 26 levels, and reads the gain from the 2140 MHz Fourier component of rfout over 10 to 60 ns. It stops at the first level 1 dB below the gain of the first level, interpolates the 1 dB compression level between the last two, and runs again at that level. The project row esd_out_peak is the peak over the same window of the current that the diode from out to vdd conducts.
 
-The kit's diode reports as `id` the conducted current plus the current that charges its junction capacitance, and the latter is hundreds of µA at 2140 MHz whether or not the junction conducts. The bench therefore takes `id` less `capcur`. Both probes are set once at the top of the deck's control block and name the diode instance in kaolna_core, so they must be renamed when the core is simulated from its extraction.
+The kit's diode reports as `id` the conducted current plus the current that charges its junction capacitance, and the latter is hundreds of µA at 2140 MHz whether or not the junction conducts. The bench therefore takes `id` less `capcur`. Both probes are set once at the top of the deck's control block and name the diode instance by its path in kaolna_core, which the core's own extracted netlist keeps (layout/core_join.py).
 
 | Corner | 1 dB compression | out above vdd | Diode current |
 |---|---|---|---|
@@ -67,6 +67,48 @@ The kit's diode reports as `id` the conducted current plus the current that char
 | ff_cold | −12.14 dBm | 0.674 V | 0.007 µA |
 | ff_hot | −11.79 dBm | 0.589 V | 7.49 µA |
 
-The 2 kV diode stays below the 10 µA limit at every corner, so the fallback of two diodes in series on the up path is not needed. The current rises steeply with temperature, so ff_hot binds with 2.5 µA to spare. The row is judged at every corner, and the bench gives `as_printed` for its figure, because signoff would otherwise take the tiny currents of the cold corners for a unit slip.
+With the leaves extracted alone and the routes estimated, the single 2 kV diode stayed below the 10 µA limit at every corner, ff_hot binding with 2.5 µA to spare, since the current rises steeply with temperature. On the whole extracted core it reached 10.66 µA at ff_hot, so the up path became two diodes in series (next section). The row is judged at every corner, and the bench gives `as_printed` for its figure, because signoff would otherwise take the tiny currents of the cold corners for a unit slip.
 
 One run of the bench takes 3.0 to 3.3 minutes at every corner on one thread. The figures come from `signoff sim signoff/kaolna.toml esd --corner C --samples 0` on the same working tree.
+
+## Two diodes in series on out
+
+On the whole extracted core, the single diodevdd_2kv from out to vdd conducts 10.66 µA at ff_hot, with out 0.601 V above vdd at its peaks, which misses the 10 µA of esd_out_peak. The up path of out is therefore two diodevdd_2kv in series. Xesdoutup1 has its PAD on out and its VDD on the inner net esdout_mid, and Xesdoutup2 has its PAD on esdout_mid and its VDD on vdd. Both have VSS on vss. The down diode of out and the pairs of rfg and src are unchanged. Each diode now takes only part of the swing above vdd, so the conducted current at the peaks falls about ninefold at ff_hot.
+
+In layout/kaolna_core.tcl the out pair sits 15 µm lower beside its pad, and Xesdoutup2 is placed 39 µm above Xesdoutup1 in the same column (proc series_diode). The VDD fingers of Xesdoutup1 rise on metal4 to the PAD fingers of Xesdoutup2, so the n-well ring of Xesdoutup1 is on esdout_mid instead of vdd. A label names that route esdout_mid in the extraction, and layout/core_join.py puts both diodes back on it. The lower pair brings the TopMetal2 lift of out beside a cut corner of the pad, so the lift first runs up and enters the pad on its straight side. The core keeps its 522 × 454.44 µm outline.
+
+bench/esd.sp probes both diodes. Next to the row's figure (i_esd), esd_p1db.txt holds the conducted current of Xesdoutup2 (i_esd_vdd_side) and esdout_mid above vdd (v_inner_above). Every value below is the peak over 10 to 60 ns at the 1 dB compression level:
+
+| Corner | out above vdd | esdout_mid above vdd | Xesdoutup1 (esd_out_peak) | Xesdoutup2 |
+|---|---|---|---|---|
+| tt | 0.616 V | 0.144 V | 0.0019 µA | 0.000003 µA |
+| ff_hot | 0.607 V | 0.118 V | 1.15 µA | 0.00012 µA |
+
+Note that esdout_mid settles slowly. Before the tone starts it sits 0.23 V below vdd at ff_hot, because in the model the n-well junction of Xesdoutup1 to the substrate has about 2000 times the saturation current of its p+ junction. The peaks of out then charge esdout_mid over tens of nanoseconds, so the current of Xesdoutup1 is largest at the start of the window and keeps falling, from 1.64 µA in the first 5 ns to 0.43 µA in the last 5 ns at ff_hot. The row therefore reads the early, larger peak.
+
+The second diode hangs on out only through the junction capacitance of the first, and the match and the noise figure barely move:
+
+| Figure | One diode | Two in series |
+|---|---|---|
+| NF at ss_hot, worst over the band (nf_top) | 2.763 dB | 2.761 dB |
+| S11 at ff_cold, worst over the band and the codes | −13.424 dB | −13.424 dB |
+| S11 spread at ff_cold | 1.477 dB | 1.470 dB |
+
+Every figure of this section comes from `signoff sim signoff/kaolna.toml BENCH --corner C --samples 0` (BENCH esd, noise and sp), one bench at one corner. The one-diode column is commit 370d807 as it stands. The two-diode figures come from the working tree with these changes on top of commit 4bb1d24, and commit 370d807 leaves the three benches, the core's netlist and its layout as they were there.
+
+### Rating
+
+The kit names the diode for 2 kV, and its Qucs-S symbol describes it as "SG13G2 ESD 2kV diode". The SG13G2 Layout Rules (Rev. 0.4, section 6.8, ESD Protection Devices) refer you to the ESD documents for the protection level, and the kit does not contain them. Its libs.doc holds the layout rules, the process specification and an EM simulation overview, and none of these, nor the comments of sg13g2_esd.lib, gives an HBM or CDM test result, a TLP curve or a failure current for the diodes. The 2 kV HBM rating is therefore read from the cell's name and its description, not from a measurement.
+
+Of the forward characteristic, the kit gives only the compact model in sg13g2_esd.lib (diodevdd_mod, with n 1.04 and rs 289.6 Ω, which ngspice divides by the area of 35, so 8.3 Ω per diode). The forward voltages below are ngspice-45 operating points of the kit's subcircuit at 27 °C, driven by a current source, with VSS tied so that the substrate junction does not conduct:
+
+| Current | One diode | Two in series |
+|---|---|---|
+| 1 mA | 0.86 V | 1.72 V |
+| 10 mA | 1.00 V | 2.00 V |
+| 100 mA | 1.82 V | 3.64 V |
+| 1.33 A (peak of 2 kV HBM through 1.5 kΩ) | 12.1 V | 24.2 V |
+
+Nothing in the kit says how well the model holds at ESD currents, so the last row shows a trend, not a clamp voltage to design to. The model also gives the n-well junction of Xesdoutup1 to the substrate, which now sits between esdout_mid and vss, a breakdown voltage of 10 V (dsub_2kv_mod).
+
+The two diodes carry the same current, so a zap from out to vdd drives the whole HBM current through each of them. Each is the same 2 kV cell, so the series pair is rated as one diode, and it clamps at about twice the voltage of one. The nodes on out that the up path protects are the drains of lna_steer's load units (XMlf_1, XMlf_2 and XMl0_1 to XMl2_8) and the gate of lna_buf's follower (XMsf), all sg13_lv_nmos. During a positive zap from out to vdd they now see about twice the voltage above vdd that one diode would allow. The down path from vss to out keeps its single diodevss_2kv.
