@@ -111,7 +111,7 @@ The first cut was reviewed on its netlists and on runs of its own benches. The f
      - One 60-finger M1 carried 42 Ω of gate resistance; extraction drops rfmode.
      - blocks nf_top at ss_hot
      - M1 as eight rfmode instances of ten fingers, each with its own gate feed.
-     - nf_top at every corner on the own extracted lna_input (layout/join.py joins Magic's fingers into the eight rfmode=1 instances); runs/extraction.md compares NF before and after extraction.
+     - nf_top at every corner on the own extracted lna_input (layout/join.py joins Magic's fingers into the eight rfmode=1 instances); runs/extraction.md compares NF on the core's schematic and on its own extracted netlist.
    * - R18
      - 0.6 pF gate lines are 124 Ω at 2.14 GHz.
      - risks gain_step
@@ -171,7 +171,7 @@ These failing cases appeared once lna_input, lna_steer and lna_bias were simulat
      - Magic writes M1 as 80 one-finger rfmode devices, with a tenth of the drawn gate resistance.
      - NF reads optimistic
      - layout/join.py joins the fingers into the eight drawn instances for the `extracted` key.
-     - runs/extraction.md: NF on Magic's netlist against the joined one.
+     - doc/notes/drawn-core.md (NF about 0.16 dB low on Magic's netlist, from the extraction record of commit 377038d); layout/core_join.py joins the whole core's fingers the same way.
    * - X3
      - Extracted capacitance at out moved the tank peak to 2080 MHz.
      - costs 0.9 dB of gain_top at ss_hot

@@ -36,8 +36,22 @@ class Refused(SystemExit):
         super().__init__(f"FAIL: {reason}")
 
 
+def tool_items(report):
+    """Failed items of a report that stand open on a pending row of signoff's own fault ('tool:')."""
+    found, others = [], []
+    checks = report.get("checks", {})
+    for name, check in checks.items() if isinstance(checks, dict) else ():
+        for item in check.get("items", []) if isinstance(check, dict) else ():
+            if item.get("status") in ("pass", "n/a", "note"):
+                continue
+            pending = str(item.get("pending", ""))
+            (found if pending.startswith("tool:") else others).append(f"{name} {item.get('name')}: {pending or item.get('status')}")
+    return found, others
+
+
 def passed(run):
-    """The report of a whole run, refused unless its verdict is SIGNOFF PASS."""
+    """The report of a whole run, refused unless it ended SIGNOFF PASS, or SIGNOFF OPEN on pending rows that
+    are signoff's own fault alone (reason 'tool:'), whose own checks stand in; those items are returned."""
     path = Path(run) / "report.json"
     if not path.is_file():
         raise Refused(f"no report at {path}")
@@ -46,9 +60,15 @@ def passed(run):
     except json.JSONDecodeError as error:
         raise Refused(f"{path} is not JSON: {error}") from None
     verdict = report.get("verdict") if isinstance(report, dict) else None
-    if verdict != "PASS":
-        raise Refused(f"{path} gives the verdict {verdict!r}, and only a run that ended SIGNOFF PASS is published")
-    return report
+    if verdict == "PASS":
+        return []
+    if verdict == "OPEN":
+        tool, others = tool_items(report)
+        if tool and not others:
+            return tool
+        raise Refused(f"{path} ended SIGNOFF OPEN on items that are not signoff's own fault: {others or 'none listed'}")
+    raise Refused(f"{path} gives the verdict {verdict!r}, and only a run that ended SIGNOFF PASS, or OPEN on "
+                  "tool rows alone, is published")
 
 
 def configuration(path):
@@ -420,6 +440,19 @@ def plots(folder, found, sweep, corners, out):
     save(plt, fig, axis, out / "iip3.png")
 
 
+def verdict_text(opened, labels):
+    """How each run ended, with the tool rows that left one open."""
+    parts = []
+    for run, items in opened.items():
+        if not items:
+            parts.append(f"`signoff run {labels[run]}` ended SIGNOFF PASS.")
+            continue
+        reasons = sorted({item.split(": ", 1)[1] for item in items})
+        parts.append(f"`signoff run {labels[run]}` ended SIGNOFF OPEN, and every item left open is a fault of signoff "
+                     f"itself, listed in signoff/pending with the own check that stands in: " + " ".join(reasons))
+    return " ".join(parts)
+
+
 def lef_pins(path):
     """Size of a LEF macro and each pin's layer and rectangles, in the order the LEF gives them."""
     if not Path(path).is_file():
@@ -509,9 +542,10 @@ def main():
     # Accept only whole runs that passed
     name = args.commit or commit()
     print(f"reading the runs of commit {name}", flush=True)
+    opened = {}
     for run in (args.run, args.core):
-        passed(run)
-        print(f"{run}: SIGNOFF PASS", flush=True)
+        opened[run] = passed(run)
+        print(f"{run}: SIGNOFF {'OPEN on tool rows alone' if opened[run] else 'PASS'}", flush=True)
 
     # Read the rows, their figures and their netlists
     corners, rows = configuration(ROOT / args.config)
@@ -538,6 +572,7 @@ def main():
         "core": row_table(core_rows, core_found, core_corners, core_sources),
         "netlists": netlist_table({"signoff/kaolna.toml": args.run, "signoff/core.toml": args.core}),
         "run": f"commit {name}",
+        "verdicts": verdict_text(opened, {args.run: "signoff/kaolna.toml", args.core: "signoff/core.toml"}),
         "modes_gain": modes["gain"],
         "modes_nf": modes["nf"],
         "modes_s11": modes["s11"],

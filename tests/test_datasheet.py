@@ -35,16 +35,45 @@ def rows_and_figures():
 # Verdict of a whole run
 
 def test_passed_run_accepted():
-    assert datasheet.passed(RUN)["verdict"] == "PASS"
+    assert datasheet.passed(RUN) == []
 
 
-@pytest.mark.parametrize("verdict", ["OPEN", "FAIL", "PARTIAL", "ERROR", None, "SIGNOFF PASS"])
+@pytest.mark.parametrize("verdict", ["FAIL", "PARTIAL", "ERROR", None, "SIGNOFF PASS"])
 def test_run_not_passed_refused(run, verdict):
     report = json.loads((run / "report.json").read_text())
     report["verdict"] = verdict
     (run / "report.json").write_text(json.dumps(report))
     with pytest.raises(Refused, match="only a run that ended SIGNOFF PASS"):
         datasheet.passed(run)
+
+
+def open_report(run, pendings):
+    report = json.loads((run / "report.json").read_text())
+    report["verdict"] = "OPEN"
+    items = [{"name": f"cell{index}/RULE", "status": "fail", "text": "rule broken", **({"pending": pending} if pending else {})}
+             for index, pending in enumerate(pendings)]
+    report["checks"] = {"drc": {"status": "open", "items": items + [{"name": "other", "status": "pass"}]}}
+    (run / "report.json").write_text(json.dumps(report))
+
+
+def test_open_on_tool_rows_alone_accepted(run):
+    open_report(run, ["tool: counts the leaves twice", "tool: counts the leaves twice"])
+    assert datasheet.passed(run) == ["drc cell0/RULE: tool: counts the leaves twice",
+                                     "drc cell1/RULE: tool: counts the leaves twice"]
+
+
+@pytest.mark.parametrize("pendings", [[], ["not met yet"], ["tool: counts the leaves twice", "not met yet"], [None]])
+def test_open_on_other_rows_refused(run, pendings):
+    open_report(run, pendings)
+    with pytest.raises(Refused, match="not signoff's own fault"):
+        datasheet.passed(run)
+
+
+def test_verdict_text_names_the_tool_rows():
+    text = datasheet.verdict_text({"a": [], "b": ["drc x/R: tool: counts twice", "drc y/R: tool: counts twice"]},
+                                  {"a": "signoff/kaolna.toml", "b": "signoff/core.toml"})
+    assert text.startswith("`signoff run signoff/kaolna.toml` ended SIGNOFF PASS.")
+    assert text.endswith("stands in: tool: counts twice")
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", '{"name": "kaolna"}'])

@@ -75,7 +75,7 @@ The layout scripts run the klayout module under $PYTHON_EXE when that is set. ma
 | `make iip3-sweep` | sweeps the model at every corner and code, recorded in runs/iip3-sweep.md |
 | `make crossings` | every bench that judges a row at the five crossings that the corners leave out, with the rows' samples, recorded in runs/crossings.md |
 | `make tx-band` | the top code with a transmitter tone at 1950 MHz at every corner, recorded in runs/tx-band.md |
-| `make extraction` | NF before and after extraction and the on-chip supply impedance, recorded in runs/extraction.md |
+| `make extraction` | NF of the core's schematic and of its extraction, and the on-chip supply impedance, recorded in runs/extraction.md |
 
 ## Behavioural model
 

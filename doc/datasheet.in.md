@@ -51,7 +51,7 @@ The bias current may be on or off in standby. If en rises before the bias curren
 
 ## Performance
 
-Every row of the specification and every project row is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->, each of which ended SIGNOFF PASS. A row marked "project" is one that signoff/kaolna.toml adds beside the specification. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row's own definition leaves out, such as a row specified at tt alone.
+Every row of the specification and every project row is given at each corner below, from the whole `signoff run signoff/kaolna.toml` and `signoff run signoff/core.toml` of <!-- run -->. <!-- verdicts --> A row marked "project" is one that signoff/kaolna.toml adds beside the specification. A row with samples gives the worst over its 20 fixed-seed mismatch samples at that corner. A row with both a lower and an upper limit gives the span of its values. A corner marked "not run" is one that the row's own definition leaves out, such as a row specified at tt alone.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|

@@ -52,3 +52,7 @@ From the whole `signoff run signoff/kaolna.toml` in CI on clean clones, before o
 | ff_hot | 22.22 → 18.21 dB | 2.39 → 2.55 dB | −7.57 → −2.79 dBm |
 
 The supply power at tt is 12.14 mW in both. Drawing lna_buf cost about 0.1 dB of IIP3 at ss_hot (the drain-to-source capacitance of the follower's wiring), so the model reads −4.47 dBm there on the final circuit.
+
+## With the pads and the whole core
+
+The pads and ESD diodes on rfg, src and out, the coils re-centred with them (doc/notes/pads-esd.md) and the whole core extracted as drawn took the top gain down by another 0.5 to 2.2 dB, and the IIP3 rose with it. In the whole `signoff run signoff/kaolna.toml` of CI on a clean clone of commit cf3e277, iip3_top reads −1.25, −3.06, −2.77, −0.30 and −1.00 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot, so the −4 dBm target now holds at every corner, with 0.94 dB to spare at ss_hot. The least top gain there is 17.90, 17.39, 18.49, 17.41 and 16.66 dB, the worst NF 2.10, 2.76, 1.68, 1.64 and 2.64 dB, and the supply power at tt 12.04 mW.
