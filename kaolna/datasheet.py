@@ -449,47 +449,63 @@ def verdict_text(opened, labels):
             continue
         reasons = sorted({item.split(": ", 1)[1] for item in items})
         parts.append(f"`signoff run {labels[run]}` ended SIGNOFF OPEN, and every item left open is a fault of signoff "
-                     f"itself, listed in signoff/pending with the own check that stands in: " + " ".join(reasons))
+                     f"itself, listed in signoff/pending with the own check that stands in: " + " ".join(reasons) + ".")
     return " ".join(parts)
 
 
 def lef_pins(path):
-    """Size of a LEF macro and each pin's layer and rectangles, in the order the LEF gives them."""
+    """Box of a LEF macro in the layout's coordinates, and each pin's layer and rectangles in LEF order."""
     if not Path(path).is_file():
         raise Refused(f"no LEF at {path}: run make lef")
-    size, pins, pin, layer = None, {}, None, None
+    size, origin, pins, pin, layer = None, (0.0, 0.0), {}, None, None
     for line in Path(path).read_text().splitlines():
         words = line.replace(";", " ").split()
         if not words:
             continue
-        if words[0] == "SIZE" and len(words) >= 4:
-            size = (float(words[1]), float(words[3]))
-        elif words[0] == "PIN" and len(words) > 1:
-            pin = pins.setdefault(words[1], [])
-        elif words[0] == "END" and len(words) > 1 and pin is not None and words[1] in pins:
-            pin = None
-        elif words[0] == "LAYER" and pin is not None:
-            layer = words[1]
-        elif words[0] == "RECT" and pin is not None:
-            try:
+        try:
+            if words[0] == "SIZE" and len(words) >= 4:
+                size = (float(words[1]), float(words[3]))
+            elif words[0] == "ORIGIN" and len(words) >= 3:
+                origin = (float(words[1]), float(words[2]))
+            elif words[0] == "PIN" and len(words) > 1:
+                pin = pins.setdefault(words[1], [])
+            elif words[0] == "END" and len(words) > 1 and pin is not None and words[1] in pins:
+                pin = None
+            elif words[0] == "LAYER" and pin is not None:
+                layer = words[1]
+            elif words[0] == "RECT" and pin is not None:
                 pin.append((layer, *(float(word) for word in words[1:5])))
-            except ValueError:
-                raise Refused(f"{path}: unparsed {line.strip()!r}")
+        except ValueError:
+            raise Refused(f"{path}: unparsed {line.strip()!r}") from None
     if size is None or not pins or any(not shapes for shapes in pins.values()):
         raise Refused(f"{path}: no SIZE, no PIN or a PIN without a shape")
-    return size, pins
+    box = (0.0 - origin[0] + 0.0, 0.0 - origin[1] + 0.0, size[0] - origin[0], size[1] - origin[1])
+    return box, pins
 
 
 def pin_table(path):
-    """Pin map of the core: each pin's layer and the centre of its largest shape."""
-    size, pins = lef_pins(path)
-    lines = ["| Pin | Layer | Centre (µm) | Shape (µm) |", "|---|---|---|---|"]
+    """Pin map of the core: each pin's layer and where it meets the core's edge, or its centre inside."""
+    box, pins = lef_pins(path)
+    x0, y0, x1, y1 = box
+    lines = ["| Pin | Layer | Place | Position (µm) |", "|---|---|---|---|"]
     for name, shapes in pins.items():
-        layer, x1, y1, x2, y2 = max(shapes, key=lambda shape: (shape[3] - shape[1]) * (shape[4] - shape[2]))
-        lines.append(f"| {name} | {layer} | ({(x1 + x2) / 2:.1f}, {(y1 + y2) / 2:.1f}) | "
-                     f"{x2 - x1:.1f} × {y2 - y1:.1f} |")
-    area = size[0] * size[1]
-    return "\n".join(lines), f"{size[0]:.1f} × {size[1]:.2f} µm ({area / 1e6:.4f} mm²)"
+        layers = sorted({shape[0] for shape in shapes})
+        left, bottom = min(shape[1] for shape in shapes), min(shape[2] for shape in shapes)
+        right, top = max(shape[3] for shape in shapes), max(shape[4] for shape in shapes)
+        edges = [(side, span) for side, touch, span in (
+            ("left edge", left <= x0, (bottom, top)), ("right edge", right >= x1, (bottom, top)),
+            ("bottom edge", bottom <= y0, (left, right)), ("top edge", top >= y1, (left, right))) if touch]
+        if edges:
+            side, (low, high) = edges[0]
+            axis = "y" if "left" in side or "right" in side else "x"
+            place, position = side, f"{axis} {low:.2f} to {high:.2f}"
+        else:
+            place, position = "inside", f"centre ({(left + right) / 2:.1f}, {(bottom + top) / 2:.1f})"
+        lines.append(f"| {name} | {', '.join(layers)} | {place} | {position} |")
+    width, height = x1 - x0, y1 - y0
+    size = f"{width:.1f} × {height:.2f} µm ({width * height / 1e6:.4f} mm²)"
+    span = f"x {x0:g} to {x1:g} and y {y0:g} to {y1:g}".replace("-", "−")
+    return "\n".join(lines), size, span
 
 
 # Least top gain, worst S11 and worst NF of the previous release (leaves extracted alone, routes as
@@ -564,7 +580,7 @@ def main():
     modes = modes_tables(curve_figures(args.curves, corners), corners)
     folder = Path(args.curves) / "spec" / "curves" / "tt"
     sweep = read_sweep(args.sweep)
-    pins, core_size = pin_table(args.lef)
+    pins, core_size, core_span = pin_table(args.lef)
 
     # Fill the template
     blocks = {
@@ -582,6 +598,7 @@ def main():
         "pins_layout": pins,
         "release": release_table(found, corners),
         "core_size": core_size,
+        "core_span": core_span,
         **summary(found, corners),
         **rest_levels(args.curves, corners),
         "generated": f"Generated by `make datasheet` (kaolna/datasheet.py) from doc/datasheet.in.md and the runs of "

@@ -73,7 +73,7 @@ def test_verdict_text_names_the_tool_rows():
     text = datasheet.verdict_text({"a": [], "b": ["drc x/R: tool: counts twice", "drc y/R: tool: counts twice"]},
                                   {"a": "signoff/kaolna.toml", "b": "signoff/core.toml"})
     assert text.startswith("`signoff run signoff/kaolna.toml` ended SIGNOFF PASS.")
-    assert text.endswith("stands in: tool: counts twice")
+    assert text.endswith("stands in: tool: counts twice.")
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", '{"name": "kaolna"}'])
@@ -297,15 +297,18 @@ def test_band_figures():
 
 def test_pin_map_from_lef(tmp_path):
     lef = tmp_path / "core.lef"
-    lef.write_text("MACRO kaolna_core\n  SIZE 522.000 BY 454.440 ;\n  PIN rfg\n    PORT\n      LAYER TopMetal2 ;\n"
-                   "        RECT 372.0 2.0 432.0 62.0 ;\n    END\n  END rfg\n  PIN vss\n    PORT\n      LAYER Metal5 ;\n"
-                   "        RECT 521.0 103.0 522.0 105.0 ;\n    END\n  END vss\n  OBS\n      LAYER Metal1 ;\n"
-                   "        RECT 0 0 522 454 ;\n  END\nEND kaolna_core\n")
-    table, size = datasheet.pin_table(lef)
+    lef.write_text("MACRO kaolna_core\n  ORIGIN 0.000 6.000 ;\n  SIZE 522.000 BY 454.440 ;\n  PIN rfg\n    PORT\n"
+                   "      LAYER TopMetal2 ;\n        RECT 372.0 2.0 432.0 62.0 ;\n    END\n  END rfg\n  PIN vss\n    PORT\n"
+                   "      LAYER Metal5 ;\n        RECT 520.8 103.0 522.0 105.0 ;\n    END\n  END vss\n  PIN gc0\n    PORT\n"
+                   "      LAYER Metal3 ;\n        RECT 314.96 -6.0 315.16 108.91 ;\n    END\n  END gc0\n  OBS\n"
+                   "      LAYER Metal1 ;\n        RECT 0 0 522 454 ;\n  END\nEND kaolna_core\n")
+    table, size, span = datasheet.pin_table(lef)
     print(table)
-    assert "| rfg | TopMetal2 | (402.0, 32.0) | 60.0 × 60.0 |" in table
-    assert "| vss | Metal5 | (521.5, 104.0) | 1.0 × 2.0 |" in table
-    assert size.startswith("522.0 × 454.44 µm (0.2372 mm²)")
+    assert span == "x 0 to 522 and y −6 to 448.44"
+    assert "| rfg | TopMetal2 | inside | centre (402.0, 32.0) |" in table
+    assert "| vss | Metal5 | right edge | y 103.00 to 105.00 |" in table
+    assert "| gc0 | Metal3 | bottom edge | x 314.96 to 315.16 |" in table
+    assert size == "522.0 × 454.44 µm (0.2372 mm²)"
 
 
 @pytest.mark.parametrize("text", ["", "MACRO x\n  PIN a\n  END a\n", "MACRO x\n  SIZE 1 BY 1 ;\n  PIN a\n LAYER M1 ;\n RECT 0 0 x 1 ;\n  END a\n"])

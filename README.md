@@ -1,6 +1,6 @@
 # kaolna
 
-kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins, and the other four pin patterns give the gains between them. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.3, 3.8 and 7.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
+kaolna is a receive low-noise amplifier for W-CDMA band I (2110 to 2170 MHz), delivered as a hard macro on IHP SG13G2 with the 1.2 V sg13_lv devices. Its gain is set in four steps 6 dB apart by three static thermometer-coded pins, and the other four pin patterns give the gains between them. The steps come from digital current steering in the cascode. The input device keeps the same bias in every code, and every unit leg of the cascode array stays on and sends its signal current either to the tank or to a separate supply pin, vdd_dump. The cascode node therefore sees nearly the same impedance in every code, so the input match and M1's own noise hold in every step. The noise of the tank, the follower and the mixer load counts against the lower gains, so the noise figure rises by about 1.6, 4.5 and 8.7 dB in codes 2, 1 and 0 at tt. A static pin en puts the macro in standby.
 
 ```
  vdd ──┬── Ld (Q=10) ──┬── out pad ── lna_load (Ct, Rp, decaps on vdd and vdd_dump)
@@ -19,37 +19,38 @@ The hard macro is the drawn core kaolna_core (spice/kaolna_core.spice, layout/ka
 
 ## Results
 
-Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and so is the noise-figure stretch row. The figures are the worst over the corners and over 20 fixed-seed mismatch samples where a row has them, from the whole `signoff run` of both configurations in CI on a clean clone of commit 97903ea, whose last lines were SIGNOFF PASS with every planted fault caught. lna_input, lna_steer, lna_bias, lna_load and lna_buf are simulated from their extracted layouts (fingers joined), and lna_drv from its schematic with estimated wire loads, which is why signoff prints every row "met on the schematic". doc/datasheet.md gives every row at every corner.
+Every row of the specification is met at all five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and so is the noise-figure stretch row. The figures are the worst over the corners and over 20 fixed-seed mismatch samples where a row has them, from the whole `signoff run` of both configurations in CI on a clean clone of commit cf3e277. Every bench simulates the whole core kaolna_core from its own extracted netlist, pads and ESD diodes included, with no estimated wire load left. `signoff run signoff/kaolna.toml` ended SIGNOFF PASS with every planted fault caught (5 of 5). doc/datasheet.md gives every row at every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| gain_top | at least 16 dB | 18.21 dB | ff_hot | extracted core |
-| gain_step | 4.5 to 7.5 dB | 5.74 to 6.41 dB | ff_cold sample 20 | extracted core |
-| gain_range | 16 to 20 dB | 17.49 to 18.16 dB | ss_hot sample 13 | extracted core |
-| s11 | at most −10 dB | −14.82 dB | ff_cold | extracted core |
-| s11_spread (stretch) | at most 1 dB | 2.31 dB, missed | tt | extracted core |
-| stability | μ at least 1 | 1.518 | ss_hot | extracted core |
-| nf_top | at most 4.5 dB | 2.66 dB | ss_hot | extracted core |
-| nf_top_stretch | at most 3 dB | 2.66 dB | ss_hot | extracted core |
-| iip3_top | at least −12 dBm | −4.47 dBm | ss_hot | model |
-| model_gain | at most 0.5 dB | 0.071 dB | ss_cold | model |
-| power | at most 14 mW | 12.14 mW | tt | extracted core |
-| startup | at least 5 mA | 5.87 mA | ss_cold | extracted core |
-| m1_headroom | at least 50 mV | 96.5 mV | ss_hot | extracted core |
-| function_typical | at most 1.5 dB | 0.20 dB | tt | extracted core |
-| function_corners | at most 1.5 dB | 0.30 dB | ff_cold | extracted core |
-| fine_gain (project) | at most 1 dB | 0.57 dB | ss_hot sample 13 | extracted core |
-| fine_order (project) | at least 0 dB | 1.21 dB | ss_hot sample 13 | extracted core |
-| bias_loop_pm (project) | at least 60° | 83.8° | ff_cold | extracted core |
+| gain_top | at least 16 dB | 16.66 dB | ff_hot | extracted core |
+| gain_step | 4.5 to 7.5 dB | 5.72 to 6.32 dB | ff_cold sample 13 | extracted core |
+| gain_range | 16 to 20 dB | 17.41 to 18.00 dB | ss_hot sample 19 | extracted core |
+| s11 | at most −10 dB | −13.42 dB | ff_cold | extracted core |
+| s11_spread (stretch) | at most 1 dB | 3.84 dB, missed | ss_cold | extracted core |
+| stability | μ at least 1 | 1.536 | ss_hot | extracted core |
+| nf_top | at most 4.5 dB | 2.76 dB | ss_hot | extracted core |
+| nf_top_stretch | at most 3 dB | 2.76 dB | ss_hot | extracted core |
+| iip3_top | at least −12 dBm | −3.06 dBm | ss_hot | model |
+| model_gain | at most 0.5 dB | 0.044 dB | ff_cold | model |
+| power | at most 14 mW | 12.04 mW | tt | extracted core |
+| startup | at least 5 mA | 5.78 mA | ss_cold | extracted core |
+| m1_headroom | at least 50 mV | 96.4 mV | ss_hot | extracted core |
+| function_typical | at most 1.5 dB | 0.24 dB | tt | extracted core |
+| function_corners | at most 1.5 dB | 0.25 dB | ss_hot | extracted core |
+| fine_gain (project) | at most 1 dB | 0.65 dB | ss_hot sample 19 | extracted core |
+| fine_order (project) | at least 0 dB | 1.21 dB | ss_hot sample 2 | extracted core |
+| bias_loop_pm (project) | at least 60° | 83.7° | ff_cold | extracted core |
 | standby_typical (project) | at most 1 µA | 0.045 µA | tt | extracted core |
 | standby (project) | at most 20 µA | 3.64 µA | ff_hot | extracted core |
-| wake (project) | at most 2 µs | 0.52 µs | ss_hot | extracted core |
+| wake (project) | at most 2 µs | 0.53 µs | ss_hot | extracted core |
+| esd_out_peak (project) | at most 10 µA | 1.15 µA | ff_hot | extracted core |
 
-The drawn cells are also judged alone in `signoff run signoff/core.toml`: DRC has no error and LVS matches in every cell, input_s11 is −15.88 dB at ff_cold, steer_step 5.70 to 6.68 dB and bias_mirror 8.69% at worst (ff_hot sample 13), both over 20 samples, supply_impedance 7.27 Ω (ss_hot) and buffer_loss 1.89 dB (ff_hot).
+The drawn cells are also judged in `signoff run signoff/core.toml`: LVS matches in all six leaves and in kaolna_core (173 devices and 12 ports), the LEF check passes, and each leaf meets its own row alone: input_s11 −12.50 dB (ff_cold), steer_step 5.70 to 6.70 dB and bias_mirror 9.68% at worst (ss_cold sample 1), both over 20 samples, supply_impedance 7.27 Ω (ss_hot), buffer_loss 1.89 dB (ff_hot) and gate_line_impedance 8.13 Ω (ff_cold). Its planted faults are caught (2 of 2). DRC finds no error but the recommended rule MIM.gR, which signoff sums over the core and its listed leaves together, so that run ends SIGNOFF OPEN on that tool row of signoff/pending, while `make mim` checks the core's own 144,132 µm² of MIM against the kit's 174,800 µm².
 
 The two stretch rows gate nothing. The S11 spread stays missed after three recorded attempts (doc/notes/s11-spread-stretch.md): in code 3 no unit dumps, so the input differs from the other codes by a few ohms of reactance, several dB where S11 is deep.
 
-Over every run and sample of that sign-off, M1 stays within 5.56 to 6.41 mA and the follower within 2.92 to 3.12 mA, and every device of the bias loops keeps at least 70 mV above its own Vdsat (doc/notes/bias-loops.md). The top gain was brought down to about 19 dB for linearity (doc/notes/linearity.md). runs/ holds the long records, each with its command and commit, and doc/notes/ gives each design failure with its cause and fix.
+The top gain was brought down for linearity (doc/notes/linearity.md) and again by the pads (doc/notes/pads-esd.md), and the IIP3 rose with it. runs/ holds the long records, each with its command and commit, and doc/notes/ gives each design failure with its cause and fix.
 
 ## Setup and test
 

@@ -117,11 +117,11 @@ It is judged by two rows of the performance table: iip3_top from its own two-ton
 
 ## Layout
 
-The core measures <!-- core_size -->. Its cells are placed without overlap, and its pads are 60 µm octagons on TopMetal2. The out pad's path to vdd is two ESD diodes in series, so the pad can swing above vdd at the compression point without the diode conducting.
+The core measures <!-- core_size -->. Its cells are placed without overlap, and its pads are 60 µm octagons on TopMetal2. The out pad's path to vdd is two ESD diodes in series, because out swings about 0.6 V above vdd at the compression point, where a single diode conducted 10.66 µA at ff_hot (doc/notes/pads-esd.md).
 
 ![kaolna_core](kaolna_core.png)
 
-The pins as `make lef` writes them (build/lef/kaolna_core.lef), in µm from the core's origin:
+The pins as `make lef` writes them (build/lef/kaolna_core.lef), in µm in the layout's own coordinates, where the core spans <!-- core_span -->. A pin at an edge is given by where its metal meets that edge, and each pad by its centre:
 
 <!-- pins_layout -->
 

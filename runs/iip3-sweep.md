@@ -1,12 +1,12 @@
 # IIP3 sweep
 
-Written by kaolna/sweep_record.py (make iip3-sweep) from a run on commit bc5b298 ("Follower switch fault carried into the lna_buf layout script; rfout fault patch follows the macro"), using the command
+Written by kaolna/sweep_record.py (make iip3-sweep) from a run on commit 8954064 ("Records and their configurations run the whole core; datasheet accepts a run left open on tool rows alone and says so; linearity target met at every corner; interpolation record on cf3e277"), using the command
 
     signoff sim bench/iip3_sweep.toml sweep --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out build/signoff/iip3-sweep
 
 The model of each corner is the table that `make model` fitted at that corner (build/model/). Every code is swept with two tones at 2140 and 2160 MHz, from −45 to −5 dBm available from 50 Ω each, in 1 dB steps. The transistors of the same corner are run at code 3 at three levels beside it. runs/iip3-sweep.csv holds every point.
 
-Verdict: pass. The lowest extrapolated IIP3 at the top code is -4.48 dBm, against the iip3_top limit of at least -12 dBm.
+Verdict: pass. The lowest extrapolated IIP3 at the top code is -3.06 dBm, against the iip3_top limit of at least -12 dBm.
 
 ## Extrapolated IIP3
 
@@ -14,11 +14,11 @@ IIP3 is extrapolated from the lower level of the model bench (code 3 at −40 dB
 
 | Corner | Code 3 | Code 2 | Code 1 | Code 0 |
 |---|---|---|---|---|
-| tt | -2.86 | 0.91 | 3.30 | 4.53 |
-| ss_hot | -4.48 | -1.87 | -0.76 | -0.35 |
-| ss_cold | -4.16 | -0.81 | 0.77 | 1.37 |
-| ff_cold | -2.00 | 2.33 | 5.99 | 8.28 |
-| ff_hot | -2.79 | 1.35 | 4.34 | 6.26 |
+| tt | -1.26 | 1.99 | 3.88 | 4.71 |
+| ss_hot | -3.06 | -0.67 | 0.34 | 0.70 |
+| ss_cold | -2.77 | 0.29 | 1.65 | 2.12 |
+| ff_cold | -0.30 | 3.15 | 5.47 | 6.39 |
+| ff_hot | -1.00 | 2.53 | 4.96 | 6.25 |
 
 ## Top code
 
@@ -26,63 +26,63 @@ Output amplitudes of one fundamental and the mean IM3 product at rfout, and the 
 
 | Corner | Source | Pin (dBm) | Fundamental (mV) | IM3 (µV) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| tt | model | -45 | 16.047 | 0.980 | -2.86 |
-| tt | model | -40 | 28.524 | 5.510 | -2.86 |
-| tt | model | -35 | 50.661 | 30.987 | -2.87 |
-| tt | model | -30 | 89.731 | 174.253 | -2.88 |
-| tt | model | -25 | 157.553 | 979.894 | -2.94 |
-| tt | model | -20 | 268.851 | 5510.348 | -3.12 |
-| tt | model | -15 | 414.421 | 30987.040 | -3.74 |
-| tt | model | -10 | 378.823 | 174294.600 | -6.63 |
-| tt | model | -5 | 1340.155 | 980069.700 | -3.64 |
-| tt | transistor | -40 | 28.471 | 5.435 | -2.81 |
-| tt | transistor | -35 | 50.577 | 31.081 | -2.88 |
-| tt | transistor | -30 | 89.637 | 185.936 | -3.17 |
-| ss_hot | model | -45 | 13.970 | 1.238 | -4.48 |
-| ss_hot | model | -40 | 24.828 | 6.964 | -4.48 |
-| ss_hot | model | -35 | 44.071 | 39.159 | -4.49 |
-| ss_hot | model | -30 | 77.919 | 220.210 | -4.51 |
-| ss_hot | model | -25 | 136.017 | 1238.333 | -4.59 |
-| ss_hot | model | -20 | 227.570 | 6963.675 | -4.86 |
-| ss_hot | model | -15 | 324.225 | 39162.950 | -5.82 |
-| ss_hot | model | -10 | 124.039 | 220256.700 | -12.49 |
-| ss_hot | model | -5 | 2323.984 | 1238535.000 | -2.27 |
-| ss_hot | transistor | -40 | 24.884 | 6.940 | -4.45 |
-| ss_hot | transistor | -35 | 44.176 | 39.849 | -4.55 |
-| ss_hot | transistor | -30 | 78.124 | 231.555 | -4.72 |
-| ss_cold | model | -45 | 16.694 | 1.376 | -4.16 |
-| ss_cold | model | -40 | 29.671 | 7.739 | -4.16 |
-| ss_cold | model | -35 | 52.673 | 43.520 | -4.17 |
-| ss_cold | model | -30 | 93.165 | 244.731 | -4.19 |
-| ss_cold | model | -25 | 162.845 | 1376.227 | -4.27 |
-| ss_cold | model | -20 | 273.682 | 7739.107 | -4.51 |
-| ss_cold | model | -15 | 397.253 | 43522.260 | -5.40 |
-| ss_cold | model | -10 | 203.423 | 244785.300 | -10.80 |
-| ss_cold | model | -5 | 2466.648 | 1376456.000 | -2.47 |
-| ss_cold | transistor | -40 | 29.708 | 7.722 | -4.15 |
-| ss_cold | transistor | -35 | 52.752 | 43.976 | -4.21 |
-| ss_cold | transistor | -30 | 93.361 | 260.824 | -4.46 |
-| ff_cold | model | -45 | 16.799 | 0.841 | -1.99 |
-| ff_cold | model | -40 | 29.864 | 4.728 | -2.00 |
-| ff_cold | model | -35 | 53.052 | 26.590 | -2.00 |
-| ff_cold | model | -30 | 94.034 | 149.526 | -2.01 |
-| ff_cold | model | -25 | 165.492 | 840.847 | -2.06 |
-| ff_cold | model | -20 | 284.577 | 4728.433 | -2.21 |
-| ff_cold | model | -15 | 451.437 | 26590.060 | -2.70 |
-| ff_cold | model | -10 | 495.559 | 149562.700 | -4.80 |
-| ff_cold | model | -5 | 846.331 | 841003.900 | -4.97 |
-| ff_cold | transistor | -40 | 29.719 | 4.620 | -1.92 |
-| ff_cold | transistor | -35 | 52.808 | 26.444 | -2.00 |
-| ff_cold | transistor | -30 | 93.677 | 158.680 | -2.29 |
-| ff_hot | model | -45 | 14.378 | 0.864 | -2.79 |
-| ff_hot | model | -40 | 25.558 | 4.859 | -2.79 |
-| ff_hot | model | -35 | 45.393 | 27.326 | -2.80 |
-| ff_hot | model | -30 | 80.406 | 153.665 | -2.81 |
-| ff_hot | model | -25 | 141.210 | 864.121 | -2.87 |
-| ff_hot | model | -20 | 241.129 | 4859.300 | -3.04 |
-| ff_hot | model | -15 | 372.666 | 27325.960 | -3.65 |
-| ff_hot | model | -10 | 346.993 | 153699.700 | -6.46 |
-| ff_hot | model | -5 | 1158.217 | 864276.200 | -3.73 |
-| ff_hot | transistor | -40 | 25.438 | 4.734 | -2.70 |
-| ff_hot | transistor | -35 | 45.194 | 27.296 | -2.81 |
-| ff_hot | transistor | -30 | 80.127 | 163.618 | -3.10 |
+| tt | model | -45 | 13.765 | 0.581 | -1.26 |
+| tt | model | -40 | 24.471 | 3.269 | -1.26 |
+| tt | model | -35 | 43.479 | 18.383 | -1.26 |
+| tt | model | -30 | 77.105 | 103.377 | -1.27 |
+| tt | model | -25 | 135.919 | 581.333 | -1.31 |
+| tt | model | -20 | 234.985 | 3269.073 | -1.43 |
+| tt | model | -15 | 380.092 | 18383.380 | -1.84 |
+| tt | model | -10 | 463.435 | 103403.400 | -3.48 |
+| tt | model | -5 | 370.727 | 581443.900 | -6.96 |
+| tt | transistor | -40 | 24.443 | 3.235 | -1.22 |
+| tt | transistor | -35 | 43.436 | 18.453 | -1.28 |
+| tt | transistor | -30 | 77.070 | 107.976 | -1.46 |
+| ss_hot | model | -45 | 12.308 | 0.787 | -3.06 |
+| ss_hot | model | -40 | 21.877 | 4.428 | -3.06 |
+| ss_hot | model | -35 | 38.853 | 24.901 | -3.07 |
+| ss_hot | model | -30 | 68.804 | 140.027 | -3.09 |
+| ss_hot | model | -25 | 120.734 | 787.431 | -3.14 |
+| ss_hot | model | -20 | 205.599 | 4428.051 | -3.33 |
+| ss_hot | model | -15 | 314.436 | 24900.930 | -3.99 |
+| ss_hot | model | -10 | 271.306 | 140061.400 | -7.13 |
+| ss_hot | model | -5 | 1136.140 | 787568.200 | -3.41 |
+| ss_hot | transistor | -40 | 21.925 | 4.426 | -3.05 |
+| ss_hot | transistor | -35 | 38.943 | 25.247 | -3.12 |
+| ss_hot | transistor | -30 | 68.981 | 147.296 | -3.29 |
+| ss_cold | model | -45 | 14.677 | 0.878 | -2.77 |
+| ss_cold | model | -40 | 26.090 | 4.936 | -2.77 |
+| ss_cold | model | -35 | 46.338 | 27.755 | -2.77 |
+| ss_cold | model | -30 | 82.082 | 156.078 | -2.79 |
+| ss_cold | model | -25 | 144.160 | 877.691 | -2.85 |
+| ss_cold | model | -20 | 246.211 | 4935.620 | -3.02 |
+| ss_cold | model | -15 | 380.779 | 27755.080 | -3.63 |
+| ss_cold | model | -10 | 356.222 | 156117.500 | -6.42 |
+| ss_cold | model | -5 | 1171.052 | 877846.800 | -3.75 |
+| ss_cold | transistor | -40 | 26.100 | 4.918 | -2.75 |
+| ss_cold | transistor | -35 | 46.365 | 27.926 | -2.80 |
+| ss_cold | transistor | -30 | 82.175 | 163.638 | -2.99 |
+| ff_cold | model | -45 | 14.125 | 0.479 | -0.30 |
+| ff_cold | model | -40 | 25.112 | 2.694 | -0.30 |
+| ff_cold | model | -35 | 44.625 | 15.149 | -0.31 |
+| ff_cold | model | -30 | 79.181 | 85.191 | -0.32 |
+| ff_cold | model | -25 | 139.821 | 479.061 | -0.35 |
+| ff_cold | model | -20 | 243.108 | 2693.961 | -0.45 |
+| ff_cold | model | -15 | 401.197 | 15149.320 | -0.77 |
+| ff_cold | model | -10 | 538.432 | 85208.600 | -1.99 |
+| ff_cold | model | -5 | 26.713 | 479155.300 | -17.54 |
+| ff_cold | transistor | -40 | 25.026 | 2.649 | -0.25 |
+| ff_cold | transistor | -35 | 44.481 | 15.094 | -0.31 |
+| ff_cold | transistor | -30 | 78.975 | 88.277 | -0.48 |
+| ff_hot | model | -45 | 12.180 | 0.485 | -1.00 |
+| ff_hot | model | -40 | 21.654 | 2.728 | -1.00 |
+| ff_hot | model | -35 | 38.475 | 15.342 | -1.01 |
+| ff_hot | model | -30 | 68.243 | 86.273 | -1.02 |
+| ff_hot | model | -25 | 120.358 | 485.148 | -1.05 |
+| ff_hot | model | -20 | 208.426 | 2728.186 | -1.17 |
+| ff_hot | model | -15 | 339.129 | 15341.770 | -1.55 |
+| ff_hot | model | -10 | 425.830 | 86293.700 | -3.07 |
+| ff_hot | model | -5 | 239.420 | 485239.500 | -8.07 |
+| ff_hot | transistor | -40 | 21.589 | 2.684 | -0.94 |
+| ff_hot | transistor | -35 | 38.370 | 15.325 | -1.01 |
+| ff_hot | transistor | -30 | 68.105 | 90.389 | -1.23 |

@@ -1,20 +1,20 @@
 # Transmit-band behaviour
 
-Written by kaolna/txband_record.py (make tx-band) from a run on commit acf49e3 ("Crossings and transmit-band records name the drawn cells from signoff/kaolna.toml"), using the command
+Written by kaolna/txband_record.py (make tx-band) from a run on commit 8954064 ("Records and their configurations run the whole core; datasheet accepts a run left open on tool rows alone and says so; linearity target met at every corner; interpolation record on cf3e277"), using the command
 
     signoff sim bench/txband.toml txband --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/signoff/tx-band
 
-The run took 7.4 minutes. Every corner ran and gave every figure.
+The run took 5.5 minutes. Every corner ran and gave every figure.
 
-The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture (bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells (lna_input, lna_steer, lna_bias, lna_load, lna_buf) are simulated from their extracted netlists and the others from their schematics. The transmitter tone is at 1950 MHz. Every tone is read from the window 20 to 120 ns of a transient with a 10 ps largest step, which holds a whole number of periods of every tone and product. The bias is checked with kaolna/opcheck.py before any figure.
+The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture (bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells (kaolna_core) are simulated from their extracted netlists and the others from their schematics. The transmitter tone is at 1950 MHz. Every tone is read from the window 20 to 120 ns of a transient with a 10 ps largest step, which holds a whole number of periods of every tone and product. The bias is checked with kaolna/opcheck.py before any figure.
 
 | Corner | Temperature (°C) | vdd (V) | M1 (mA) | Follower (mA) | Gain at 1760 MHz (dB) | Gain at 1950 MHz (dB) | Gain at 2140 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 1.2 | 6.037 | 2.998 | 14.68 | 18.17 | 19.48 |
-| ss_hot | 105 | 1.08 | 6.074 | 3.004 | 15.15 | 18.60 | 18.79 |
-| ss_cold | -40 | 1.08 | 5.867 | 3.012 | 16.25 | 19.62 | 19.94 |
-| ff_cold | -40 | 1.32 | 6.015 | 2.973 | 13.82 | 17.26 | 19.36 |
-| ff_hot | 105 | 1.32 | 6.183 | 2.969 | 12.82 | 16.29 | 18.35 |
+| tt | 27 | 1.2 | 5.948 | 3.001 | 13.13 | 16.40 | 17.97 |
+| ss_hot | 105 | 1.08 | 5.996 | 3.006 | 13.70 | 16.97 | 17.61 |
+| ss_cold | -40 | 1.08 | 5.779 | 3.015 | 14.46 | 17.71 | 18.64 |
+| ff_cold | -40 | 1.32 | 5.921 | 2.975 | 12.26 | 15.46 | 17.63 |
+| ff_hot | 105 | 1.32 | 6.099 | 2.971 | 11.58 | 14.82 | 16.84 |
 
 The gains are small-signal AC gains from rfin to rfout.
 
@@ -24,36 +24,36 @@ Two tones at 1950 and 1760 MHz, equal in available power, make an IM3 product at
 
 | Corner | Levels (dBm) | IM3 slope | IIP3 (dBm) |
 |---|---|---|---|
-| tt | -35/-30 | 3.055 | -0.42 |
-| ss_hot | -35/-30 | 3.052 | -3.92 |
-| ss_cold | -35/-30 | 3.070 | -2.87 |
-| ff_cold | -35/-30 | 3.060 | 1.73 |
-| ff_hot | -35/-30 | 3.068 | 0.29 |
+| tt | -35/-30 | 3.028 | 1.21 |
+| ss_hot | -35/-30 | 3.047 | -2.21 |
+| ss_cold | -35/-30 | 3.046 | -1.05 |
+| ff_cold | -35/-30 | 3.018 | 2.96 |
+| ff_hot | -35/-30 | 3.032 | 1.80 |
 
 Every level run, with the IIP3 that each gives on its own:
 
 | Corner | Pavail (dBm) | 1950 MHz at rfin (mV) | 1760 MHz at rfin (mV) | IM3 at rfout (µV) | IIP3 (dBm) |
 |---|---|---|---|---|---|
-| tt | -35 | 6.050 | 7.372 | 21.20 | -0.42 |
-| tt | -30 | 10.756 | 13.107 | 123.02 | -0.55 |
-| ss_hot | -35 | 5.496 | 6.865 | 40.16 | -3.92 |
-| ss_hot | -30 | 9.763 | 12.203 | 232.69 | -4.05 |
-| ss_cold | -35 | 5.730 | 6.976 | 37.25 | -2.87 |
-| ss_cold | -30 | 10.182 | 12.402 | 218.12 | -3.05 |
-| ff_cold | -35 | 6.563 | 7.824 | 13.73 | 1.73 |
-| ff_cold | -30 | 11.671 | 13.914 | 79.94 | 1.58 |
-| ff_hot | -35 | 6.400 | 7.758 | 16.68 | 0.29 |
-| ff_hot | -30 | 11.377 | 13.794 | 97.55 | 0.12 |
+| tt | -35 | 6.126 | 7.248 | 12.26 | 1.21 |
+| tt | -30 | 10.890 | 12.888 | 70.06 | 1.14 |
+| ss_hot | -35 | 5.569 | 6.724 | 23.70 | -2.21 |
+| ss_hot | -30 | 9.894 | 11.953 | 136.91 | -2.33 |
+| ss_cold | -35 | 5.925 | 6.985 | 21.57 | -1.05 |
+| ss_cold | -30 | 10.531 | 12.418 | 124.56 | -1.17 |
+| ff_cold | -35 | 6.623 | 7.702 | 8.48 | 2.96 |
+| ff_cold | -30 | 11.776 | 13.696 | 48.21 | 2.91 |
+| ff_hot | -35 | 6.312 | 7.501 | 9.71 | 1.80 |
+| ff_hot | -30 | 11.222 | 13.337 | 55.61 | 1.72 |
 
 Every pair tried:
 
 | Corner | Levels (dBm) | IM3 slope | Cubic |
 |---|---|---|---|
-| tt | -35/-30 | 3.055 | yes |
-| ss_hot | -35/-30 | 3.052 | yes |
-| ss_cold | -35/-30 | 3.070 | yes |
-| ff_cold | -35/-30 | 3.060 | yes |
-| ff_hot | -35/-30 | 3.068 | yes |
+| tt | -35/-30 | 3.028 | yes |
+| ss_hot | -35/-30 | 3.047 | yes |
+| ss_cold | -35/-30 | 3.046 | yes |
+| ff_cold | -35/-30 | 3.018 | yes |
+| ff_hot | -35/-30 | 3.032 | yes |
 
 ## Blocker compression
 
@@ -61,54 +61,57 @@ A -50 dBm signal at 2140 MHz runs once alone and then under a blocker at 1950 MH
 
 | Corner | Signal alone at rfout (mV) | 1 dB blocker level (dBm) |
 |---|---|---|
-| tt | 9.0457 | -16.58 |
-| ss_hot | 7.9486 | -18.51 |
-| ss_cold | 9.4815 | -18.90 |
-| ff_cold | 9.4007 | -15.54 |
-| ff_hot | 8.0544 | -15.67 |
+| tt | 7.7456 | -14.65 |
+| ss_hot | 6.9842 | -16.82 |
+| ss_cold | 8.3040 | -17.11 |
+| ff_cold | 7.8994 | -13.57 |
+| ff_hot | 6.8238 | -13.81 |
 
 Every blocker level run:
 
 | Corner | Blocker (dBm) | Signal at rfout (mV) | Gain change (dB) |
 |---|---|---|---|
-| tt | -30 | 9.0203 | -0.024 |
-| tt | -27 | 8.9941 | -0.050 |
-| tt | -24 | 8.9387 | -0.103 |
-| tt | -21 | 8.8119 | -0.227 |
-| tt | -18 | 8.4669 | -0.574 |
-| tt | -17 | 8.2240 | -0.827 |
-| tt | -16 | 7.8392 | -1.243 |
-| tt | -15 | 7.2128 | -1.967 |
-| ss_hot | -30 | 7.9031 | -0.050 |
-| ss_hot | -27 | 7.8563 | -0.101 |
-| ss_hot | -24 | 7.7571 | -0.212 |
-| ss_hot | -21 | 7.5318 | -0.468 |
-| ss_hot | -20 | 7.3979 | -0.624 |
-| ss_hot | -19 | 7.2121 | -0.845 |
-| ss_hot | -18 | 6.9540 | -1.161 |
-| ss_cold | -30 | 9.4387 | -0.039 |
-| ss_cold | -27 | 9.3941 | -0.080 |
-| ss_cold | -24 | 9.2961 | -0.171 |
-| ss_cold | -21 | 9.0244 | -0.429 |
-| ss_cold | -20 | 8.8143 | -0.634 |
-| ss_cold | -19 | 8.4937 | -0.956 |
-| ss_cold | -18 | 8.0497 | -1.422 |
-| ff_cold | -30 | 9.3845 | -0.015 |
-| ff_cold | -27 | 9.3680 | -0.030 |
-| ff_cold | -24 | 9.3334 | -0.062 |
-| ff_cold | -21 | 9.2546 | -0.136 |
-| ff_cold | -18 | 9.0345 | -0.345 |
-| ff_cold | -17 | 8.8714 | -0.503 |
-| ff_cold | -16 | 8.6004 | -0.773 |
-| ff_cold | -15 | 8.1256 | -1.266 |
-| ff_hot | -30 | 8.0356 | -0.020 |
-| ff_hot | -27 | 8.0162 | -0.041 |
-| ff_hot | -24 | 7.9751 | -0.086 |
-| ff_hot | -21 | 7.8825 | -0.187 |
-| ff_hot | -18 | 7.6513 | -0.446 |
-| ff_hot | -17 | 7.5041 | -0.615 |
-| ff_hot | -16 | 7.2871 | -0.870 |
-| ff_hot | -15 | 6.9581 | -1.271 |
+| tt | -30 | 7.7318 | -0.016 |
+| tt | -27 | 7.7175 | -0.032 |
+| tt | -24 | 7.6885 | -0.064 |
+| tt | -21 | 7.6261 | -0.135 |
+| tt | -18 | 7.4780 | -0.305 |
+| tt | -15 | 7.0314 | -0.840 |
+| tt | -14 | 6.6765 | -1.290 |
+| tt | -12 | 5.2403 | -3.394 |
+| ss_hot | -30 | 6.9575 | -0.033 |
+| ss_hot | -27 | 6.9297 | -0.068 |
+| ss_hot | -24 | 6.8733 | -0.139 |
+| ss_hot | -21 | 6.7501 | -0.296 |
+| ss_hot | -18 | 6.4539 | -0.686 |
+| ss_hot | -17 | 6.2710 | -0.936 |
+| ss_hot | -16 | 6.0173 | -1.294 |
+| ss_hot | -15 | 5.6738 | -1.805 |
+| ss_cold | -30 | 8.2791 | -0.026 |
+| ss_cold | -27 | 8.2541 | -0.052 |
+| ss_cold | -24 | 8.2010 | -0.108 |
+| ss_cold | -21 | 8.0780 | -0.240 |
+| ss_cold | -18 | 7.6690 | -0.691 |
+| ss_cold | -17 | 7.3674 | -1.039 |
+| ss_cold | -15 | 6.3976 | -2.265 |
+| ff_cold | -30 | 7.8907 | -0.010 |
+| ff_cold | -27 | 7.8817 | -0.019 |
+| ff_cold | -24 | 7.8636 | -0.040 |
+| ff_cold | -21 | 7.8255 | -0.082 |
+| ff_cold | -18 | 7.7372 | -0.180 |
+| ff_cold | -15 | 7.4647 | -0.492 |
+| ff_cold | -14 | 7.2288 | -0.771 |
+| ff_cold | -13 | 6.7963 | -1.306 |
+| ff_cold | -12 | 6.1477 | -2.178 |
+| ff_hot | -30 | 6.8139 | -0.013 |
+| ff_hot | -27 | 6.8038 | -0.025 |
+| ff_hot | -24 | 6.7829 | -0.052 |
+| ff_hot | -21 | 6.7377 | -0.110 |
+| ff_hot | -18 | 6.6327 | -0.247 |
+| ff_hot | -15 | 6.3475 | -0.628 |
+| ff_hot | -14 | 6.1444 | -0.911 |
+| ff_hot | -13 | 5.8294 | -1.368 |
+| ff_hot | -12 | 5.3886 | -2.051 |
 
 ## Failures
 

@@ -2,7 +2,7 @@
 
 The three pins that leave the chip for the coils (rfg, src and out) each end in a bondpad with the kit's 2 kV ESD pair inside kaolna_core: diodevdd_2kv from the pad to vdd and diodevss_2kv from vss to the pad (sg13g2_esd.lib, included through `[spice] include` in signoff/kaolna.toml, since signoff's model header loads only the kit's corner libraries and the empty bondpad model). The diodes of out return to vdd. out sits at vdd through Ld, so its upper diode conducts on the positive peaks of the swing, and vdd is the supply that the tank's signal current already returns to.
 
-spice/kaolna_core.spice holds everything on the chip: the six leaves, the estimated route capacitors (`Cw*`), the pads and the ESD pairs. spice/kaolna_lna.spice is kaolna_core plus the three off-chip coils, and includes kaolna_core.spice by a path relative to itself, so every bench that includes the macro finds the core. A probe into the chip therefore names the core instance, as in `@n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]` and `v(xdut.xcore.casc)`. rfg, src and out are nodes of kaolna_lna, so `v(xdut.src)` and `v(xdut.out)` keep their names.
+spice/kaolna_core.spice holds everything on the chip: the six leaves and the ESD diodes. spice/kaolna_lna.spice is kaolna_core plus the three off-chip coils, and the benches take kaolna_core from signoff, which hands them its own extracted netlist. A probe into the chip therefore names the core instance, as in `@n.xdut.xcore.xbuf.xmsf.nsg13_lv_nmos[ids]` and `v(xdut.xcore.casc)`. rfg, src and out are nodes of kaolna_lna, so `v(xdut.src)` and `v(xdut.out)` keep their names.
 
 ## Pad capacitance
 
@@ -14,7 +14,7 @@ The kit's bondpad model (sg13g2_bondpad.lib) is an empty placeholder, so each pa
 | TopMetal2 and a TopMetal1 ring (2) | 31.0 fF |
 | TopMetal2 down to Metal3 (5) | 65.8 fF |
 
-The pad is planned as a 60 µm octagon on TopMetal2 alone, which a wire bond or an RF probe needs (an opening of 55.8 µm) and which has the least capacitance, and the 20 fF include an estimated 4 fF for the strap from the pad down to the diodes. Once the pad cell is drawn and extracted, its own value replaces this estimate. The ESD pair adds about 55 fF at 0 V from the kit's model, and the route estimates stay as they were (30 fF at rfg and out, 20 fF at src).
+The pad is planned as a 60 µm octagon on TopMetal2 alone, which a wire bond or an RF probe needs (an opening of 55.8 µm) and which has the least capacitance, and the 20 fF include an estimated 4 fF for the strap from the pad down to the diodes. The figures in the next section used that estimate. The pad is now drawn as such an octagon in kaolna_core, the whole-core extraction carries its capacitance and its routes, and the estimated capacitors are gone from the schematic. The ESD pair adds about 55 fF at 0 V from the kit's model, and the route estimates stay as they were (30 fF at rfg and out, 20 fF at src).
 
 ## Re-centred match
 
@@ -52,6 +52,20 @@ The figures below are the least top gain over the band, the worst noise figure a
 In the re-centred circuit the steps stay within 5.77 to 6.27 dB, the range within 17.53 to 17.90 dB and μ at 1.516 or more (ss_hot). The S11 spread stretch row stays missed except at ss_hot (0.99 dB). A .noise run at 2140 MHz and ss_hot with each device's contribution listed (Lg 8.8 nH, Ls 0.82 nH) puts the noise of the six ESD diodes at about 0.2% of the output noise, so the rise in NF comes from the match and the lower tank gain, not from the diodes. The top gain loses 0.7 to 1.5 dB, most at ff_hot, where it is 0.93 dB above the gain_top limit. Most of that loss comes from the smaller Ld, whose loss resistance at Q 10 sets the tank's impedance. A tank capacitor Ct smaller by the added capacitance at out would let Ld stay at 3.7 nH and win back about 0.6 dB; that was not tried.
 
 Every figure comes from `signoff sim signoff/kaolna.toml BENCH --corner C --samples 0` (BENCH sp, noise and gain), one bench at one corner, on the working tree over commit 54550b0 with lna_drv from its schematic. The first column is that commit as it stands.
+
+## On the whole extracted core
+
+Once the core was drawn whole, the pads, the routes and the ESD diodes came from its own extracted netlist instead of the estimates above. The whole `signoff run signoff/kaolna.toml` of CI on a clean clone of commit cf3e277 gives, at the same coils, the least top gain, the worst top-code NF and the worst S11 at each corner:
+
+| Corner | Estimated pads and routes | Whole extracted core |
+|---|---|---|
+| tt | 18.08 dB, 2.12 dB, −18.4 dB | 17.90 dB, 2.10 dB, −17.2 dB |
+| ss_hot | 17.35 dB, 2.80 dB, −18.8 dB | 17.39 dB, 2.76 dB, −19.9 dB |
+| ss_cold | 18.51 dB, 1.70 dB, −22.5 dB | 18.49 dB, 1.68 dB, −21.2 dB |
+| ff_cold | 17.70 dB, 1.65 dB, −14.5 dB | 17.41 dB, 1.64 dB, −13.4 dB |
+| ff_hot | 16.93 dB, 2.66 dB, −15.3 dB | 16.66 dB, 2.64 dB, −14.3 dB |
+
+The extraction moved the top gain by at most 0.29 dB (ff_cold and ff_hot), the NF by 0.04 dB and S11 by about 1 dB, so the match was not re-centred again. Every row stays met. The gain at ff_hot keeps 0.66 dB above the gain_top limit, and S11 at ff_cold 3.4 dB below its limit, though no longer the −14 dB of the S11 budget. A smaller Ct, which would let Ld go back to 3.7 nH, is the lever for both if a later change eats into them.
 
 ## Diode current at compression
 
