@@ -100,8 +100,7 @@ def write_record(path, results, errors, run_on, minutes, general=()):
         "",
         "The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture "
         "(bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells ("
-        f"{', '.join(drawn_cells())}) are simulated from their extracted netlists and the others from "
-        f"their schematics. The transmitter tone is at {txband.TX / 1e6:g} MHz. Every tone is read from the window "
+        f"{', '.join(drawn_cells())}) are simulated from their extracted netlists. The transmitter tone is at {txband.TX / 1e6:g} MHz. Every tone is read from the window "
         f"{txband.WINDOW[0] * 1e9:g} to {txband.WINDOW[1] * 1e9:g} ns of a transient with a 10 ps largest step, "
         "which holds a whole number of periods of every tone and product. The bias is checked with "
         "kaolna/opcheck.py before any figure.",

@@ -6,7 +6,7 @@ Written by kaolna/txband_record.py (make tx-band) from a run on commit 8954064 (
 
 The run took 5.5 minutes. Every corner ran and gave every figure.
 
-The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture (bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells (kaolna_core) are simulated from their extracted netlists and the others from their schematics. The transmitter tone is at 1950 MHz. Every tone is read from the window 20 to 120 ns of a transient with a 10 ps largest step, which holds a whole number of periods of every tone and product. The bias is checked with kaolna/opcheck.py before any figure.
+The transistor-level macro runs at code 3 (gc0, gc1 and gc2 high, en high) in the bench fixture (bench/fixture.spice, bench/supplies.spice), driven from a 50 Ω source. The drawn cells (kaolna_core) are simulated from their extracted netlists. The transmitter tone is at 1950 MHz. Every tone is read from the window 20 to 120 ns of a transient with a 10 ps largest step, which holds a whole number of periods of every tone and product. The bias is checked with kaolna/opcheck.py before any figure.
 
 | Corner | Temperature (°C) | vdd (V) | M1 (mA) | Follower (mA) | Gain at 1760 MHz (dB) | Gain at 1950 MHz (dB) | Gain at 2140 MHz (dB) |
 |---|---|---|---|---|---|---|---|
