@@ -173,7 +173,7 @@ The plot shows one tone and its IM3 product at rfout against input power at the 
 
 ## With the transmitter on
 
-A W-CDMA handset's own transmitter, in the band-I transmit band of 1920 to 1980 MHz, reaches the LNA through the duplexer. runs/tx-band.md (`make tx-band`) records the transistors at the top code at every corner with a tone at 1950 MHz: the out-of-band IIP3 of tones at 1950 and 1760 MHz, whose IM3 product falls at 2140 MHz, referred to the in-band gain, and the level of a 1950 MHz blocker that compresses a −50 dBm signal at 2140 MHz by 1 dB. The out-of-band IIP3 is −3.9 dBm or better (ss_hot) and the 1 dB blocker level −18.9 dBm or higher (ss_cold) at every corner, in the record's run on commit acf49e3.
+A W-CDMA handset's own transmitter, in the band-I transmit band of 1920 to 1980 MHz, reaches the LNA through the duplexer. runs/tx-band.md (`make tx-band`) records the transistors at the top code at every corner with a tone at 1950 MHz: the out-of-band IIP3 of tones at 1950 and 1760 MHz, whose IM3 product falls at 2140 MHz, referred to the in-band gain, and the level of a 1950 MHz blocker that compresses a −50 dBm signal at 2140 MHz by 1 dB. The out-of-band IIP3 is −2.2 dBm or better (ss_hot) and the 1 dB blocker level −17.1 dBm or higher (ss_cold) at every corner, in the record's run on commit 8954064.
 
 ## Behavioural model
 
